@@ -1,0 +1,147 @@
+// Self-checking bench of tobel_therm_ctrl against a cycle model of the conversion.
+`timescale 1ns / 1ps
+
+module tobel_therm_ctrl_tb;
+
+  localparam int unsigned CYCLES = 800;
+  localparam realtime PERIOD = 125000.0;  // 8 kHz
+
+  logic clk = 1'b0, rst_n = 1'b0, bs = 1'b0;
+  logic [6:0] ptr;
+  logic int_rst, bs_out, frame;
+
+  int failures = 0;
+  int unknown_outputs = 0;
+  int conversions_checked = 0;
+  int releases_checked = 0;
+
+  tobel_therm_ctrl #(.CYCLES(CYCLES)) dut (.*);
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // what the analog latches and the SoC see at each rising edge
+  localparam int unsigned DEPTH = 4096;
+  logic [6:0] seen_ptr[DEPTH];
+  logic seen_int_rst[DEPTH], seen_bs_out[DEPTH], seen_frame[DEPTH], seen_bs[DEPTH];
+  int seen = 0;
+  bit recording = 1'b0;
+
+  always @(posedge clk) begin
+    if (recording && seen < DEPTH) begin
+      seen_ptr[seen] = ptr;
+      seen_int_rst[seen] = int_rst;
+      seen_bs_out[seen] = bs_out;
+      seen_frame[seen] = frame;
+      seen++;
+    end
+    if (rst_n && (^{ptr, int_rst, bs_out, frame}) === 1'bx) begin
+      unknown_outputs++;
+      $display("unknown output at %0t: ptr=%b int_rst=%b bs_out=%b frame=%b", $time, ptr, int_rst, bs_out, frame);
+    end
+  end
+
+  // comparator stand-in: a new decision shortly after each rising edge
+  logic [15:0] lfsr = 16'hACE1;
+
+  always @(posedge clk) begin
+    #(1000.0);
+    lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
+    bs = lfsr[0];
+    if (recording && seen > 0) seen_bs[seen - 1] = bs;
+  end
+
+  function automatic void fail(string what);
+    failures++;
+    $display("FAIL at %0t: %s", $time, what);
+  endfunction
+
+  function automatic logic [6:0] rotated(logic [6:0] p);
+    return {p[5:0], p[6]};
+  endfunction
+
+  // Checks one conversion whose first counted cycle ends at seen[first + 1]. The bit of cycle k
+  // is bs as driven during that cycle, seen at the rising edge that ends it.
+  function automatic void check_conversion(int first, logic [6:0] start_ptr);
+    logic [6:0] expected = start_ptr;
+    if (seen_int_rst[first] !== 1'b0 || seen_int_rst[first - 1] !== 1'b1)
+      fail("the first counted cycle is not preceded by a cleared cycle");
+    for (int k = 0; k < CYCLES; k++) begin
+      int now = first + k;
+      if (seen_ptr[now] !== expected) fail($sformatf("cycle %0d: ptr %b, expected %b", k, seen_ptr[now], expected));
+      if ($countones(seen_ptr[now]) != 1) fail($sformatf("cycle %0d: ptr %b is not one-hot", k, seen_ptr[now]));
+      if (k > 0 && seen_int_rst[now] !== 1'b0) fail($sformatf("cycle %0d: int_rst inside a conversion", k));
+      if (seen_frame[now + 1] !== (k == 0)) fail($sformatf("cycle %0d: frame %b", k, seen_frame[now + 1]));
+      if (seen_bs_out[now + 1] !== seen_bs[now])
+        fail($sformatf("cycle %0d: bs_out %b, expected %b", k, seen_bs_out[now + 1], seen_bs[now]));
+      if (!seen_bs[now]) expected = rotated(expected);
+    end
+    if (seen_int_rst[first + CYCLES] !== 1'b1) fail("no cleared cycle after the last counted cycle");
+    if (seen_int_rst[first + CYCLES + 1] !== 1'b0) fail("more than one cleared cycle between conversions");
+    conversions_checked++;
+  endfunction
+
+  function automatic int first_counted(int from);
+    for (int k = from; k + 1 < seen; k++)
+      if (seen_int_rst[k] === 1'b1 && seen_int_rst[k + 1] === 1'b0) return k + 1;
+    return -1;
+  endfunction
+
+  // reset released at many phases, near both edges too
+  task automatic release_at(realtime offset);
+    int first;
+    rst_n = 1'b0;
+    @(posedge clk);
+    #(offset);
+    seen = 0;
+    recording = 1'b1;
+    rst_n = 1'b1;
+    repeat (6) @(posedge clk);
+    #1;
+    recording = 1'b0;
+    first = first_counted(0);
+    if (first < 1 || first > 3) fail($sformatf("release at +%0.1f ns: first counted cycle at edge %0d", offset, first));
+    else if (seen_frame[first + 1] !== 1'b1 || seen_frame[first] !== 1'b0)
+      fail($sformatf("release at +%0.1f ns: frame not on the first counted cycle", offset));
+    else if (seen_ptr[first] !== 7'b0000001) fail($sformatf("release at +%0.1f ns: pointer did not start at 0", offset));
+    releases_checked++;
+  endtask
+
+  int first_a, first_b;
+  logic [6:0] second_start;
+  realtime offsets[$];
+
+  initial begin
+    offsets = '{0.0, 0.5, 1.0, 2.0, 10.0, 1000.0, 31250.0, 62499.0, 62499.9, 62500.0,
+                            62500.1, 62501.0, 63000.0, 93750.0, 124000.0, 124999.0, 124999.9};
+    foreach (offsets[i]) release_at(offsets[i]);
+
+    // two conversions back to back, with no reset between them
+    rst_n = 1'b0;
+    @(posedge clk);
+    #(40000.0);
+    seen = 0;
+    recording = 1'b1;
+    rst_n = 1'b1;
+    repeat (2 * (CYCLES + 1) + 8) @(posedge clk);
+    #1;
+    recording = 1'b0;
+    first_a = first_counted(0);
+    if (first_a < 1) fail("no conversion started");
+    else begin
+      check_conversion(first_a, 7'b0000001);
+      second_start = seen_ptr[first_a + CYCLES - 1];
+      if (!seen_bs[first_a + CYCLES - 1]) second_start = rotated(second_start);
+      first_b = first_counted(first_a + 1);
+      if (first_b != first_a + CYCLES + 1) fail("the second conversion does not follow one cleared cycle");
+      else check_conversion(first_b, second_start);
+    end
+
+    if (conversions_checked != 2 || releases_checked != offsets.size()) fail("not every check ran");
+    $display("conversions_checked = %0d", conversions_checked);
+    $display("releases_checked = %0d", releases_checked);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

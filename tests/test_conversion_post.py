@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from tobel import conversion_post, decode, waveform
+
+PERIOD, STEP, VDD, VDDD = 125e-6, 100e-9, 3.3, 1.2
+VBE, DVBE = 0.700, 0.046
+COUNTED, RESET = 16, 2
+
+
+def synthetic(bits):
+    """Waveforms of an ideal run: RESET cleared cycles, then the counted cycles, then one more."""
+    cycles = RESET + len(bits) + 1
+    time = np.arange(0, (cycles + 0.2) * PERIOD, STEP)
+    start = 0.1 * PERIOD
+    rise = [start + k * PERIOD for k in range(cycles + 1)]
+    fall = [edge + PERIOD / 2 for edge in rise]
+    columns = {name: np.zeros_like(time) for name in conversion_post.COLUMNS if name != "time"}
+
+    def high(name, begin, end, level=VDD):
+        columns[name][(time >= begin) & (time < end)] = level
+
+    def bit_of(cycle):
+        return bits[cycle - RESET] if RESET <= cycle < RESET + len(bits) else 1
+
+    for k in range(cycles):
+        r, f, r_next = rise[k], fall[k], rise[k + 1]
+        bit = bit_of(k)
+        high("clk", r, f, VDDD)
+        high("p1e", r + 2.0e-6, f + 0.2e-6)
+        high("p1", r + 2.0e-6, f + 0.4e-6)
+        high("p2e", f + 2.0e-6, r_next + 0.2e-6)
+        high("p2", f + 2.0e-6, r_next + 0.4e-6)
+        high("strobe", r + 0.8e-6, r + 1.6e-6)
+        high("latch", r + 1.0e-6, r + 1.4e-6)
+        if k < RESET:
+            high("irst", r + 1.2e-6, r_next + 1.2e-6)
+        high("bsq", f + 0.8e-6, r_next + 62.5e-6 + 0.8e-6) if bit else None
+        if not bit:
+            high("swap", f + 1.2e-6, r_next + 1.2e-6)
+        pointer = k % 7
+        high(f"s{pointer}", r + 1.1e-6, f + 1.2e-6 if not bit else r_next + 1.1e-6)
+        if not bit:
+            for other in range(7):
+                if other != pointer:
+                    high(f"s{other}", f + 1.2e-6, r_next + 1.2e-6)
+        high("bs_out", f, f + PERIOD, VDDD) if bit else None
+        if k == RESET:
+            high("frame", f, f + PERIOD, VDDD)
+        # the front end follows the swap, which moves inside the gaps
+        phase1 = (time >= r + 1.2e-6) & (time < f + 1.2e-6)
+        phase2 = (time >= f + 1.2e-6) & (time < r_next + 1.2e-6)
+        columns["el"][:] = 1e-3
+        columns["vl"][phase1] = 1e-3 + VBE
+        columns["vr"][phase1] = 1e-3 + VBE + 0.047
+        columns["vl"][phase2] = 1e-3 + VBE + (0 if bit else 0.046)
+        columns["vr"][phase2] = columns["vl"][phase2] + (0.047 if bit else -0.045)
+    columns["idd"][:] = -50e-6
+    return {"time": time} | columns
+
+
+@pytest.fixture
+def bits():
+    return decode.modulate(VBE, DVBE, 10, COUNTED)
+
+
+def test_known_run(bits):
+    found = conversion_post.figures(synthetic(bits), VDD, VDDD, cycles=COUNTED)
+    assert found["mu_reference"] == pytest.approx(0.46 / 1.16, abs=1e-9)
+    assert found["vbe_v"] == pytest.approx(VBE, abs=1e-9)
+    assert found["dvbe_mv"] == pytest.approx(46.0, abs=1e-6)
+    assert found["mu_decoded"] == pytest.approx(decode.decode(bits), abs=1e-12)
+    assert found["ones"] == bits.sum()
+    assert found["supply_current_ua"] == pytest.approx(50.0, rel=1e-3)
+    assert found["min_gap_ns"] == pytest.approx(400.0, abs=1.0)
+
+
+def test_swapped_phases_fail(bits):
+    data = synthetic(bits)
+    data["p1e"], data["p2e"] = data["p2e"], data["p1e"]
+    data["p1"], data["p2"] = data["p2"], data["p1"]
+    with pytest.raises(waveform.WaveformError):
+        conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)
+
+
+def test_control_edge_inside_a_phase_gives_a_negative_gap(bits):
+    data = synthetic(bits)
+    late = (data["time"] >= 300e-6) & (data["time"] < 302e-6)
+    data["latch"] = np.where(late, VDD, data["latch"])
+    assert conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)["min_gap_ns"] < -1000
+
+
+def test_no_frame_fails(bits):
+    data = synthetic(bits)
+    data["frame"][:] = 0
+    with pytest.raises(waveform.WaveformError):
+        conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)
+
+
+def test_garbled_output_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "conversion.dat").write_text(" ".join(conversion_post.COLUMNS) + "\n0 1 2\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert conversion_post.main() == 1
+    assert "error" in capsys.readouterr().err

@@ -1,0 +1,1 @@
+"""Measurement, decoding and modelling code of the Tobel-Therm temperature sensor."""

@@ -1,0 +1,115 @@
+"""Figures of the whole-circuit conversion, from the waveforms that benches/conversion.sp writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import decode, waveform
+from .spiceout import SpiceOutputError, read_wrdata
+from .worst import worst
+
+ALPHA = 10
+CYCLES = 128
+PHASES = ("p1", "p1e", "p2", "p2e")
+CONTROLS = ("strobe", "latch", "swap", "bsq", "irst") + tuple(f"s{k}" for k in range(7))
+COLUMNS = ("time", "clk", "frame", "bs_out", "vl", "vr", "el", "idd") + PHASES + CONTROLS
+
+
+def first_counted_edge(time, clk, frame, vddd):
+    """Index, among the rising clock edges, of the edge that ends the first counted cycle."""
+    edges = waveform.crossings(time, clk, vddd / 2, +1)
+    marked = waveform.logic(time, frame, edges, vddd)
+    if not marked.any():
+        raise waveform.WaveformError("frame never went high at a rising clock edge")
+    return edges, int(np.argmax(marked))
+
+
+def bits_and_windows(data, vddd, cycles=CYCLES):
+    """The first conversion's bits, each sampled at the rising edge that ends its cycle, and the cycle edges."""
+    time = data["time"]
+    edges, first = first_counted_edge(time, data["clk"], data["frame"], vddd)
+    if first < 1 or first + cycles > edges.size:
+        raise waveform.WaveformError(f"the run holds {edges.size - first} of the {cycles} counted cycles")
+    ends = edges[first:first + cycles]
+    starts = edges[first - 1:first + cycles - 1]
+    return waveform.logic(time, data["bs_out"], ends, vddd), starts, ends
+
+
+def references(data, vdd, bits, starts, ends):
+    """VBE and dVBE as the integrators sample them, averaged over the conversion's own cycles."""
+    time = data["time"]
+    phi1_ends = waveform.crossings(time, data["p1e"], vdd / 2, -1)
+    phi2_ends = waveform.crossings(time, data["p2e"], vdd / 2, -1)
+    vbe, dvbe = [], []
+    for bit, start, end in zip(bits, starts, ends):
+        phi1 = phi1_ends[(phi1_ends > start) & (phi1_ends < end)]
+        phi2 = phi2_ends[(phi2_ends > end - 0.25 * (end - start)) & (phi2_ends < end + 0.25 * (end - start))]
+        if phi1.size != 1 or phi2.size != 1:
+            raise waveform.WaveformError(f"cycle ending at {end * 1e6:.1f} us has no single end of phi1 and of phi2")
+        left, right, emitter = (waveform.sample(time, data[name], [phi1[0], phi2[0]]) for name in ("vl", "vr", "el"))
+        if bit:
+            vbe.append(left[1] - emitter[1])
+        else:
+            dvbe.append(((right[0] - left[0]) - (right[1] - left[1])) / 2)
+    if not vbe or not dvbe:
+        raise waveform.WaveformError("the conversion holds no VBE cycle or no dVBE cycle")
+    return float(np.mean(vbe)), float(np.mean(dvbe))
+
+
+def min_gap(data, vdd, start, end):
+    """Smallest margin, in seconds, between a control edge and the phase switches, from start to end."""
+    time = data["time"]
+    edge = {(name, way): waveform.crossings(time, data[name], vdd / 2, way) for name in PHASES + CONTROLS for way in (+1, -1)}
+    gaps = []
+    for ending, beginning in (("p2", "p1"), ("p1", "p2")):
+        for t in edge[(ending, -1)]:
+            if not start <= t <= end:
+                continue
+            opened = max(edge[(ending, -1)][edge[(ending, -1)] <= t + 1e-6].max(),
+                         edge[(ending + "e", -1)][edge[(ending + "e", -1)] <= t + 1e-6].max())
+            later = [times[times > t - 1e-6] for times in (edge[(beginning, +1)], edge[(beginning + "e", +1)])]
+            if not all(times.size for times in later):
+                continue
+            gaps.append((opened, min(times.min() for times in later)))
+    events = [t for name in CONTROLS for way in (+1, -1) for t in edge[(name, way)] if start <= t <= end]
+    margins = waveform.gap_margins(gaps, events)
+    return worst(dict(enumerate(margins)), smallest=True)[1]
+
+
+def figures(data, vdd, vddd, cycles=CYCLES):
+    bits, starts, ends = bits_and_windows(data, vddd, cycles)
+    vbe, dvbe = references(data, vdd, bits, starts, ends)
+    mu_reference = decode.mu_of(vbe, dvbe, ALPHA)
+    mu_decoded = decode.decode(bits)
+    window = (data["time"] >= starts[0]) & (data["time"] <= ends[-1])
+    current = -np.trapezoid(data["idd"][window], data["time"][window]) / (ends[-1] - starts[0])
+    return {
+        "mu_decoded": mu_decoded,
+        "mu_reference": mu_reference,
+        "mu_error": abs(mu_decoded - mu_reference),
+        "vbe_v": vbe,
+        "dvbe_mv": dvbe * 1e3,
+        "ones": int(bits.sum()),
+        "supply_current_ua": current * 1e6,
+        "min_gap_ns": min_gap(data, vdd, starts[0], ends[-1]) * 1e9,
+    }
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+        data = read_wrdata(folder / "conversion.dat", COLUMNS)
+        found = figures(data, vdd, vddd)
+    except (KeyError, ValueError, SpiceOutputError) as error:
+        print(f"error: conversion figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
