@@ -6,11 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decode, waveform
+from . import decode, reading, waveform
 from .spiceout import SpiceOutputError, read_wrdata
 from .worst import worst
 
-ALPHA = 10
 CYCLES = 128
 PHASES = ("p1", "p1e", "p2", "p2e")
 CONTROLS = ("strobe", "latch", "swap", "bsq", "irst") + tuple(f"s{k}" for k in range(7))
@@ -81,7 +80,7 @@ def min_gap(data, vdd, start, end):
 def figures(data, vdd, vddd, cycles=CYCLES):
     bits, starts, ends = bits_and_windows(data, vddd, cycles)
     vbe, dvbe = references(data, vdd, bits, starts, ends)
-    mu_reference = decode.mu_of(vbe, dvbe, ALPHA)
+    mu_reference = decode.mu_of(vbe, dvbe, reading.ALPHA)
     mu_decoded = decode.decode(bits)
     window = (data["time"] >= starts[0]) & (data["time"] <= ends[-1])
     current = -np.trapezoid(data["idd"][window], data["time"][window]) / (ends[-1] - starts[0])
@@ -89,6 +88,7 @@ def figures(data, vdd, vddd, cycles=CYCLES):
         "mu_decoded": mu_decoded,
         "mu_reference": mu_reference,
         "mu_error": abs(mu_decoded - mu_reference),
+        "temperature_c": reading.temperature(mu_decoded),
         "vbe_v": vbe,
         "dvbe_mv": dvbe * 1e3,
         "ones": int(bits.sum()),

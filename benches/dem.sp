@@ -1,0 +1,106 @@
+DEM step of QL between one and six units for every pointer
+.include ../circuits/bias.spice
+.include ../circuits/front_end.spice
+
+vdda vdda 0 {vdd}
+
+* PTAT bias, its OTA outputs loaded by diode-connected NMOS
+xbias vdda 0 vbp vbpc ib1 ib2 vcm bias
+xmib1 ib1 ib1 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+xmib2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+cvbp vbp 0 50f  ; wire estimate
+cvbpc vbpc 0 50f  ; wire estimate
+
+* steering lines
+vs0 s0r 0 {vdd}
+vs1 s1r 0 0
+vs2 s2r 0 0
+vs3 s3r 0 0
+vs4 s4r 0 0
+vs5 s5r 0 0
+vs6 s6r 0 0
+vsb0 sb0r 0 0
+vsb1 sb1r 0 {vdd}
+vsb2 sb2r 0 {vdd}
+vsb3 sb3r 0 {vdd}
+vsb4 sb4r 0 {vdd}
+vsb5 sb5r 0 {vdd}
+vsb6 sb6r 0 {vdd}
+rs0 s0r s0 1k
+rs1 s1r s1 1k
+rs2 s2r s2 1k
+rs3 s3r s3 1k
+rs4 s4r s4 1k
+rs5 s5r s5 1k
+rs6 s6r s6 1k
+rsb0 sb0r sb0 1k
+rsb1 sb1r sb1 1k
+rsb2 sb2r sb2 1k
+rsb3 sb3r sb3 1k
+rsb4 sb4r sb4 1k
+rsb5 sb5r sb5 1k
+rsb6 sb6r sb6 1k
+
+xfe vdda 0 vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 vl vr el er front_end
+vel el 0 0
+ver er 0 0
+
+.control
+set num_threads=1
+* The fit works on microvolts of VBE, so the operating points are solved far below the default tolerances.
+option reltol=1e-7 vntol=1e-10 abstol=1e-15
+save vl el vdda i(vel) i(ver)
+
+op
+let high = v(vdda)
+set high = "$&high"
+
+* table of points
+setplot new
+set table = $curplot
+let point = vector(14)
+let pointer = vector(14)
+let units = vector(14)
+let ie = vector(14)
+let ier = vector(14)
+let vbe = vector(14)
+
+* one unit (source k) and six units (all but k) into QL
+set n = 0
+foreach k 0 1 2 3 4 5 6
+  foreach units 1 6
+    foreach j 0 1 2 3 4 5 6
+      set line = 0
+      if $units eq 1
+        if $j eq $k
+          set line = $high
+        end
+      else
+        if $j ne $k
+          set line = $high
+        end
+      end
+      alter vs$j dc=$line
+      if $line eq 0
+        alter vsb$j dc=$high
+      else
+        alter vsb$j dc=0
+      end
+    end
+    op
+    let {$table}.pointer[$n] = $k
+    let {$table}.units[$n] = $units
+    let {$table}.ie[$n] = i(vel)
+    let {$table}.ier[$n] = i(ver)
+    let {$table}.vbe[$n] = v(vl) - v(el)
+    let next = $n + 1
+    set n = "$&next"
+  end
+end
+
+setplot $table
+set wr_vecnames
+set wr_singlescale
+wrdata dem_points.txt pointer units ie ier vbe
+.endc
+.end

@@ -1,0 +1,24 @@
+* 1.2 V to 3.3 V level shifter, cross-coupled
+.subckt level_shifter VDDA VDDD VSSA IN OUT OUTB
+
+* input complement on VDDD
+xmpi inb IN VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; wide because a 1.08 V swing barely clears the hv threshold
+xmni inb IN VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* cross-coupled core
+* The pull-downs see only VDDD on their gates, so they are wide and the pull-ups long and narrow.
+xmn1 xb IN VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xmn2 x inb VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xmp1 xb x VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+xmp2 x xb VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+
+* output inverters
+xmp3 OUT xb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; sharp edges into the steering latches and phase_gen
+xmn3 OUT xb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmp4 OUTB x VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+xmn4 OUTB x VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+cx x VSSA 2f  ; wire estimate
+cxb xb VSSA 2f  ; wire estimate
+cinb inb VSSA 2f  ; wire estimate
+.ends level_shifter

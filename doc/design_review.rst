@@ -1,0 +1,98 @@
+Design review of the plan
+=========================
+
+The plan was read by reviewers who had no part in it, with only the specification
+and the plan in hand. They worked concrete cases through it and reported faults
+that they could show. A second reading of the plan added case S1. Each finding is
+listed with the fix that went into the design and the test or run that covers it.
+Where the covering run is not built yet, the row says so, and the item stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The logic moved the front-end steering on the clock edges that end the
+       phases. Its path through flop, buffer and level shifter can beat the phase
+       generator, and a lead of 0.3 ns loses about 0.6 % of the dVBE packet, so
+       mu reads 1.6e-3 to 2e-2 low.
+     - high
+     - Every analog control edge lies inside a non-overlap gap. The steering is
+       latched pointer XOR swap at 3.3 V, the pointer latch is open only in the
+       rising-edge gap, and the logic presents the next pointer half a cycle
+       early.
+     - ``conversion`` prints ``min_gap_ns``, the smallest margin between a control
+       edge and the phase switches, held by the project's row ``min_gap``.
+   * - R2
+     - bs gated the phi2 selection directly, so a fast 0 to 1 decision could put
+       part of a -VBE packet into a dVBE cycle (about 2e-3 in mu).
+     - high
+     - The comparator is strobed after phi2 has opened, and phi2's selection uses
+       a copy of bs latched in the falling-edge gap (BSQ).
+     - ``min_gap_ns`` of ``conversion``, and the conversion rows.
+   * - R3
+     - The CI time left out the planted faults, which rerun their rows at every
+       corner.
+     - medium
+     - Circuit faults aim at short benches. The conversion at tt is timed first and
+       its bench gets ``minutes`` from that.
+     - ``.ci/run`` prints its wall time, and the README records each bench's time.
+   * - R4
+     - The noise budget used the wrong noise gain and the kT/C of one capacitor, so
+       the stretch noise row would read about 30 mK.
+     - medium
+     - Integrator 1's unit capacitor is about 400 fF (16 x 16 um).
+     - The stretch row ``conversion_noise`` of the model. The model is not built
+       yet.
+   * - R5
+     - No locked corner holds the level shifters' worst case (sf, 3.6 V from a
+       1.08 V input, 0 C), where a stuck shifter freezes a pointer, clock or reset
+       line.
+     - medium
+     - The shifters are sized for that case.
+     - A configuration of the level shifter's own at that case. It comes with the
+       corner work and is pending.
+   * - R6
+     - rst_n was released asynchronously, so the integrators and the cycle counter
+       could leave reset one cycle apart (6e-3 to 9e-3 in mu).
+     - medium
+     - The logic synchronises the release of rst_n to a rising edge and holds
+       int_rst until the first counted cycle.
+     - ``logic_bench`` releases rst_n at 17 phases of the clock, within a
+       nanosecond of both edges too, and checks the first frame.
+   * - R7
+     - The stability rows named no phase. In phi1 OTA1 is in unity feedback with a
+       light load, so a design with 60 deg in phi2 can have 10 to 30 deg in phi1.
+       A switched-capacitor CMFB node has no DC path.
+     - medium
+     - ``ota_loops`` measures each loop in both phase configurations with the real
+       loads, from a CMFB operating point taken from a settled transient.
+     - The rows ``int1_dm_phase_margin`` to ``int2_cm_phase_margin``.
+   * - R8
+     - Integrator 2's offset is suppressed only about eightfold at 128 cycles
+       (0.18 Vos in mu), and the budget had no line for it.
+     - low
+     - The budget carries it, and integrator 2 gets correlated double sampling if a
+       sample misses.
+     - The conversion rows now. The model, which takes the offset from each
+       sample, is not built yet.
+   * - R9
+     - The quantisation figures were slightly optimistic (2.15e-4 at 128 cycles).
+     - low
+     - The plan carries 2.2e-4 and a swing of 0.24 of VREF.
+     - ``tests/test_decode.py``, on synthetic bitstreams of known mean.
+   * - S1
+     - int_rst was asserted only after rst_n, so every conversion after the first
+       started from the integrators' leftover state (up to 1.9e-3 in mu, about
+       1.4 C, varying from one conversion to the next).
+     - high
+     - One uncounted cycle with int_rst asserted precedes every conversion, and
+       frame marks the first counted cycle.
+     - ``logic_bench`` checks two conversions back to back without rst_n, and the
+       planted fault ``logic_no_clear_between_conversions`` must fail it.
