@@ -1,0 +1,45 @@
+* StrongARM comparator with SR latch and 1.2 V output
+.subckt comparator VDDA VDDD VSSA INP INN STROBE BS BS_LV
+
+* StrongARM latch, NMOS input for a common mode near VCM
+xm0 tail STROBE VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+xm1 x1 INP tail VSSA sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+xm2 x2 INN tail VSSA sg13_hv_nmos w=4u l=0.5u ng=1 m=1
+xm3 on op x1 VSSA sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xm4 op on x2 VSSA sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xm5 on op VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+xm6 op on VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+
+* reset to VDDA while STROBE is low
+xm7 on STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xm8 op STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xm9 x1 STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xm10 x2 STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+
+* equal inverter loads on both outputs
+xmin1 set on VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+xmin2 set on VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmip1 reset op VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+xmip2 reset op VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* NOR SR latch, holds the bit while both inputs are low
+xmq1 q1 reset VDDA VDDA sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+xmq2 q qb q1 VDDA sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+xmq3 q reset VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmq4 q qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmqb1 qb1 set VDDA VDDA sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+xmqb2 qb q qb1 VDDA sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+xmqb3 qb set VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmqb4 qb q VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* output buffers
+xmo1 BS qb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+xmo2 BS qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmb1 bsb q VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
+xmb2 bsb q VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* 1.2 V output, the 3.3 V input only turns the PMOS harder off
+xml1 BS_LV bsb VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1   ; wide because VSG is only VDDD
+xml2 BS_LV bsb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+.ends comparator
