@@ -1,0 +1,49 @@
+* ota1: folded-cascode OTA of the first integrator
+.subckt ota1 VDDA VSSA INP INN OUTP OUTN IB VCM P1 P2
+
+* bias from the 2 uA PTAT reference
+xmb0 IB IB VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1 m=1  ; reference diode, also the CMFB target gate voltage
+xmb1 pbias IB VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1 m=1
+xmb2 pbias pbias VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
+xmb3 pcasc IB VSSA VSSA sg13_hv_nmos w=2u l=2u ng=1 m=1
+xmb4 pcasc pcasc VDDA VDDA sg13_hv_pmos w=1u l=6u ng=1 m=1  ; W/L 1/6 puts the cascode gate 0.2 V below the load's saturation edge
+xmb5 ncasc pbias VDDA VDDA sg13_hv_pmos w=2u l=2u ng=1 m=1
+xmb6 ncasc ncasc VSSA VSSA sg13_hv_nmos w=1u l=8u ng=1 m=1  ; W/L 1/8 leaves about 0.15 V spare across the sinks
+
+* input pair, 16 uA tail
+xmt tail pbias VDDA VDDA sg13_hv_pmos w=16u l=2u ng=2 m=1  ; 8x the bias diode
+xm1 folda INP tail tail sg13_hv_pmos w=10u l=1u ng=1 m=1  ; near weak inversion for gm, W*L = 10 um2 for 1.4 mV offset (sigma), which CDS removes
+xm2 foldb INN tail tail sg13_hv_pmos w=10u l=1u ng=1 m=1
+
+* NMOS sinks under CMFB control and cascodes
+xm3 folda cmgate VSSA VSSA sg13_hv_nmos w=14u l=2u ng=2 m=1  ; 7x the reference diode, 14 uA at the target gate voltage
+xm4 foldb cmgate VSSA VSSA sg13_hv_nmos w=14u l=2u ng=2 m=1
+xm5 OUTN ncasc folda VSSA sg13_hv_nmos w=7u l=1u ng=1 m=1
+xm6 OUTP ncasc foldb VSSA sg13_hv_nmos w=7u l=1u ng=1 m=1
+
+* PMOS loads and cascodes, 6 uA each
+xm7 loada pbias VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 m=1
+xm8 loadb pbias VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 m=1
+xm9 OUTN pcasc loada VDDA sg13_hv_pmos w=6u l=1u ng=1 m=1
+xm10 OUTP pcasc loadb VDDA sg13_hv_pmos w=6u l=1u ng=1 m=1
+
+* switched-capacitor CMFB
+* The sampled caps take VCM - V(IB) in phi2 and refresh the sense caps in phi1,
+* so vctl settles at V(IB) plus the output common-mode error.
+xcc1 OUTP vctl cap_cmim w=12u l=12u
+xcc2 OUTN vctl cap_cmim w=12u l=12u
+xcs1 cmsa cmsb cap_cmim w=12u l=12u  ; as large as the sense caps, so the CMFB halves its error every cycle
+xcs2 cmsc cmsd cap_cmim w=12u l=12u
+xs1 cmsa P2 VCM VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xs2 cmsb P2 IB VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xs3 cmsc P2 VCM VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xs4 cmsd P2 IB VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xs5 cmsa P1 OUTP VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xs6 cmsb P1 vctl VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xs7 cmsc P1 OUTN VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xs8 cmsd P1 vctl VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+cw1 vctl VSSA 2f  ; wire estimate
+
+* The loop bench breaks the common-mode loop across this resistor.
+xrcm vctl cmgate VSSA rppd w=0.5u l=1u
+.ends ota1
