@@ -1,0 +1,71 @@
+Tobel-Therm conversion: whole circuit and control logic, the first 128 counted cycles
+.include ../circuits/tobel_therm.spice
+
+.param vdd=3.3 vddd=1.2
+.param period=125u release=200u cycles=134
+
+* supplies through their source impedance, with the SoC's decoupling
+vdda vdda_in 0 {vdd}
+rdda vdda_in vdda 2
+cdda vdda 0 1n
+vddd vddd_in 0 {vddd}
+rddd vddd_in vddd 2
+cddd vddd 0 1n
+
+* 8 kHz clock and reset from the SoC, 200 Ohm drivers with 5 ns edges
+vclk clk_in 0 pulse(0 {vddd} 0 5n 5n {period/2 - 5n} {period})
+rclk clk_in clk 200
+vrst rst_in 0 pwl(0 0 {release} 0 {release + 5n} {vddd})
+rrst rst_in rst_n 200
+
+* control logic in Icarus; vectors are written most significant bit first
+aadc [bs_lv rst_n clk] [d_bs d_rst d_clk] to_logic
+acos [d_bs d_rst d_clk] [d_frame d_bs_out d_int_rst d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] null control
+adac [d_frame d_bs_out d_int_rst d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] [frame bs_out int_rst p6 p5 p4 p3 p2 p1 p0] from_logic
+.model to_logic adc_bridge(in_low=0.5 in_high=0.7 rise_delay=100p fall_delay=100p)
+.model from_logic dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tobel_therm_cosim.vvp"]
+
+xdut vdda 0 vddd 0 clk int_rst p0 p1 p2 p3 p4 p5 p6 bs_lv tobel_therm
+
+* the SoC's inputs on the macro's outputs
+cbs bs_lv 0 10f
+cframe frame 0 10f
+cbsout bs_out 0 10f
+
+* The supplies start at their corner values and the bias nodes start near their operating
+* point, because a supply ramp from zero stalls in the npn13G2 model ("timestep too small")
+* once the phase generator switches. bias_startup covers the ramp itself.
+.ic v(xdut.vbp)=2.04 v(xdut.vbpc)=1.45 v(xdut.xbias.va)=0.66 v(xdut.xbias.vb)=0.66 v(xdut.vcm)=1.23 v(xdut.vl)=0.62 v(xdut.vr)=0.66
+.tran 20n {release + cycles*period} 0 1u uic
+
+.control
+save clk frame bs_out vdda#branch xdut.vl xdut.vr xdut.el xdut.p1 xdut.p1e xdut.p2 xdut.p2e xdut.strobe xdut.latch xdut.swap xdut.bsq xdut.irst xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.w1p xdut.w1n xdut.w2p xdut.w2n
+run
+let idd = vdda#branch
+let vl = v(xdut.vl)
+let vr = v(xdut.vr)
+let el = v(xdut.el)
+let p1 = v(xdut.p1)
+let p1e = v(xdut.p1e)
+let p2 = v(xdut.p2)
+let p2e = v(xdut.p2e)
+let strobe = v(xdut.strobe)
+let latch = v(xdut.latch)
+let swap = v(xdut.swap)
+let bsq = v(xdut.bsq)
+let irst = v(xdut.irst)
+let s0 = v(xdut.s0)
+let s1 = v(xdut.s1)
+let s2 = v(xdut.s2)
+let s3 = v(xdut.s3)
+let s4 = v(xdut.s4)
+let s5 = v(xdut.s5)
+let s6 = v(xdut.s6)
+let w1 = v(xdut.w1p) - v(xdut.w1n)
+let w2 = v(xdut.w2p) - v(xdut.w2n)
+set wr_vecnames
+set wr_singlescale
+wrdata conversion.dat clk frame bs_out vl vr el idd p1 p1e p2 p2e strobe latch swap bsq irst s0 s1 s2 s3 s4 s5 s6 w1 w2
+.endc
+.end

@@ -69,12 +69,3 @@ dVBE is 1.9 % above kT/q·ln 6, which is the emission coefficient of the model (
 | steering_tran | ff_hot | wrong_outputs = 0 of 112, delay_latch_ns = 1.005, delay_swap_ns = 0.307 |
 
 The hand run at sf used typical resistors, capacitors and HBTs, and the kit buffer at the same MOS corner. At that corner the shifter still flips with VDDD at 0.8 V (5.4 and 10.9 ns) and fails at 0.7 V.
-
-## Failures and fixes
-
-- The first steering switches were PMOS pairs. With their bodies at VDDA their threshold at ss_cold was about 1.3 V, so the switch sat in saturation and held the cascode drain at 1.36 V, only 0.2 V below the edge of the cascode's saturation with a low VBPC. The switches became transmission gates, and the cascode drain now sits 1 mV above VBE.
-- The first draft of the steering mux passed q while SWAP was low, which inverts every line. It was found by reading the netlist and fixed by swapping the mux gate lines. `steering_tran` counts such errors (a copy with the latch enable inverted reads 16 wrong outputs of 112).
-- The bias stand-in used before `bias.spice` existed gave 0.69 µA with 1.2 MΩ because its two VSG drops were larger than estimated. It was cut to about 0.7 MΩ (0.93 µA at tt). The benches now use `bias`.
-- In an ngspice control block, `<` and `>` inside `let` are taken as redirection, which made the first `flips` expression write a file named `0.1` and leave `flips` undefined. The benches use `lt` and `gt`.
-- Vectors made with `let` belong to the plot that was current, so they vanish after the next `dc` or `op`. The sweep and `dem` decks refer to earlier results by plot name (`{$one}.v(vl)`, `{$table}.vbe`).
-- A shifter that never flips would leave the delay measures undefined. `level_shifter_tran` prints `flips` first from fixed-time levels and measures the delays only when it flipped.

@@ -59,11 +59,3 @@ The bias draws 18.5 uA at tt against the 15 uA of the budget. The total budget s
 ## Testbenches
 
 bias_op ramps the supply and averages the currents from 250 to 300 us. The unit current is the front end's QL with the pointer at source 0, measured in its emitter. bias_loop uses Tian's method, a voltage and a current injection at VBP, so both the op-amp output and the 18 gates see their real loads. bias_startup ramps VDDA in 10 us through 2 Ohm and 10 nH onto 100 pF and reports the last time the unit current is more than 1 % from its final value. comparator_tran drives the inputs through 20 kOhm onto 0.3 pF (a stand-in for OTA2's output), alternates +1 and -1 mV with a 50 mV step in between to show that no decision is remembered, and counts wrong bits. phase_gen_tran checks every ordered pair of edges in three rising and three falling gaps, phase complements included.
-
-## Design notes
-
-- The first start-up pull-up was a single `w=0.3u l=10u` PMOS with its gate at ground. It carried about 6 uA, more than the detector could sink, so the start-up devices stayed on and the loop settled at 5 uA a unit. The pull-up is now a stack of six and the detector is 25 times the reference diode.
-- With the start-up branch disabled, the core still left the zero state at ss_cold in simulation, in 212 us from a forced-off state, through leakage. With the branch it starts in 23 us from the same state, and a 2 ms supply ramp at ss_cold also starts cleanly. We do not rely on the leakage.
-- In an ngspice .control block `>` in a `let` is taken as output redirection, so comparisons must use `gt` and `lt`. `&` is a logical AND and does not join vectors.
-- signoff reads both the `meas` line and the `echo` line when they share a name, so the raw measures are named `m_...` and only the scaled figure carries the row's name.
-- A failed operating point leaves the comparator's SR latch metastable at time zero. The first strobe sets it, and the bench ignores the bit before it.

@@ -104,12 +104,3 @@ ota_ac breaks each OTA's loop with large inductors at DC and drives it through l
 integrator_tran runs both integrators in cascade for a reset cycle and five counted cycles, with the phase lines from pulse sources through 1 kOhm, 10 ns edges and 200 ns gaps, VL and VR from sources through 10 kOhm, and 0.3 pF of cap_cmim on each OTA2 output as the comparator.
 
 ota_loops runs the same cascade for a reset cycle and three counted cycles, reads the charge on every integration cap and on the CMFB sense caps at the end of phi1 and of phi2, and then holds that state with bench-only branches (a DC source, a 1 GH inductor and a resistor that is 1e15 Ohm in the transient and 1 Ohm in the AC runs). For each static phase it breaks the differential loop at the OTA inputs and the common-mode loop across the CMFB resistor, and injects a voltage and then a current at each break. The loop gain comes from a unilateral model of the break. At the OTA inputs it agrees with the voltage-only estimate within 2 % in crossover and 1.2 deg in margin. Across the CMFB resistor the source also drives the resistor, so the resistor's current (read at 1 kHz, where the gates draw nothing) is taken off.
-
-## Design notes
-
-- The first integrator_tran run started from a DC point with vctl fixed but the outputs free. The outputs came up at 1.73 and 2.29 V and took more than five cycles to come back to 1.2 V. The run now starts with `.ic` on vctl and on the outputs, and the CMFB's sampled caps grew from 8 x 8 to 12 x 12 um, the size of the sense caps. A hand run of the same deck at tt with a 10 us supply ramp from 0 V and no `.ic` at all shows what a conversion bench will see: OTA1's output common mode starts at 0.89 V and is within 20 mV of its final 1.21 V after four cycles, OTA2's starts at 1.18 V, and every w1 and w2 step matches the run with `.ic` within 1e-4 of the step. A conversion bench therefore needs no initial conditions for the integrators.
-- The first ota_loops transient stopped with "timestep too small" at node ib1 when IRST fell, while the freeze branches (source and 1 GH inductor) were closed. Opening them during the transient with a 1e15 Ohm resistor and closing them only for the AC runs fixed it.
-- The common-mode loop runs wholly inside the OTA, so it has no break point at a port. The OTA got a small rppd between vctl and the sink gates, and the bench reaches both ends by their flattened names.
-- With the dummy VBE cap hardwired to EL, w1 drifted by 2.5e-5 V a cycle with no input, because only the XN side carried the VBE switches and their charge. The dummy now has the same switches (always to EL), which brought the drift down to 7e-6 V a cycle. Integrator 2's dummies got the same switches.
-- ota2 first had 4.7 mV of offset (sigma), mostly from its NMOS sinks, which would cost about 8.6e-4 in mu. Larger sinks, loads and input pair brought it to 1.3 mV and raised its gain from 76.5 to 86.7 dB.
-- In the ngspice control language, vectors made in the transient plot are lost once the AC runs open their own plots. The settled values are copied into variables with `set` before the AC runs.
