@@ -28,7 +28,10 @@ Where the covering run is not built yet, the row says so, and the item stands in
        rising-edge gap, and the logic presents the next pointer half a cycle
        early.
      - ``conversion`` prints ``min_gap_ns``, the smallest margin between a control
-       edge and the phase switches, held by the project's row ``min_gap``.
+       edge and the phase switches, held by the project's row ``min_gap``. That
+       bench has not finished yet, so the row is pending. At block level,
+       ``phase_gen_tran`` prints the smallest gap between any two ordered events
+       of the phase generator.
    * - R2
      - bs gated the phi2 selection directly, so a fast 0 to 1 decision could put
        part of a -VBE packet into a dVBE cycle (about 2e-3 in mu).

@@ -27,3 +27,36 @@ Each design failure met so far, with its cause and its fix. Figures name the ben
 - With the dummy VBE cap hardwired to EL, w1 drifted by 2.5e-5 V a cycle with no input, because only the XN side carried the VBE switches and their charge. The dummy now has the same switches (always to EL), which brought the drift down to 7e-6 V a cycle. Integrator 2's dummies got the same switches.
 - ota2 first had 4.7 mV of offset (sigma), mostly from its NMOS sinks, which would cost about 8.6e-4 in mu. Larger sinks, loads and input pair brought it to 1.3 mV and raised its gain from 76.5 to 86.7 dB.
 - In the ngspice control language, vectors made in the transient plot are lost once the AC runs open their own plots. The settled values are copied into variables with `set` before the AC runs.
+## Refit of alpha and of the reading
+
+The reference design (Design of a High Precision Temperature Sensor, sections 2.1 and 5.2) uses p = 6 and α = 12 on a substrate PNP, with A ≈ 665.33 and B ≈ −277.77. We keep p = 6. The front_end_sweep bench at tt (pointer at source 0, fed by the real bias) gives VBE of QL at one unit falling from 0.6507 V at 0 °C to 0.5599 V at 60 °C and ΔVBE rising from 42.98 mV to 52.95 mV. `python3 -m tobel.fit` on that run fits the straight line T = A·μ + B over 0 to 60 °C for each α:
+
+| α | A (K) | B (°C) | curvature left |
+|---|---|---|---|
+| 10.59 (best) | 675.58 | −278.04 | 1 mK |
+| 10 (chosen) | 679.55 | −270.25 | 43 mK |
+| 12 (reference) | 670.77 | −296.66 | 93 mK |
+
+So α moved from 12 to 10, realised with whole unit capacitors (five a side on the ΔVBE bank, sampled twice, against one for VBE), A from 665.33 to 679.55 and B from −277.77 to −270.25 °C. The 43 mK of curvature at α = 10 fits the plan's 0.07 °C. The sweep has seven points only, so the curvature figures are coarse.
+
+## Whole circuit
+
+### Conversion, attempt 1
+
+The conversion bench co-simulates the control logic in Icarus with every analog block at transistor level. It has not yet finished its 128 counted cycles at any corner.
+
+- With the supplies ramped from zero, ngspice stopped with "timestep too small" in an npn13G2 instance (first the PTAT core's 1x device, in other runs the VCM reference's or QR) about 2 us into the run. With the integrators and comparator left out, or with the phase generator left out, the same deck ran, so the stall comes from the switching of the whole circuit and not from the bias alone. Neither the npn13G2 self-heating switched off (selft = 0, tried only to find the cause), a 1 Ohm wire between collector and base, gmin, abstol, rshunt, cshunt, itl4, first-order integration nor the KLU solver removed it.
+- The bench now starts the supplies at their corner values, with the bias nodes near their operating point (`.ic`) and no operating-point solution (`uic`). The supply ramp itself is covered by bias_startup.
+- Speed is the larger problem. ngspice sets trtol to 1 whenever XSPICE devices are present, and the d_cosim model of the logic is one. At reltol = 1e-4, 300 us of simulated time (2.4 cycles) took 6 minutes on one core. Each clock edge sets off about 13 events in the phase generator and the steering, and each event costs 100 to 230 time points, so a cycle needs about 3,000 points at about 46 ms each. 75 % of that is device evaluation (4,534 circuit equations). 128 cycles would take about 5 hours against the bench's 20 minutes.
+- Looser tolerances (reltol = 1e-3, or trtol restored to 3 or 7 with `set xtrtol`) bring the npn13G2 stall back within the first 64 us.
+- An earlier supply model of 2 Ohm, 10 nH and 100 pF rang for about 100 ns after every edge and doubled the time points. The bench now feeds the supplies through 2 Ohm onto 1 nF.
+
+A shorter hand run of the same deck at tt (reset released at 50 us, 925 us in all, so four counted cycles) finished in 17 minutes and shows the whole circuit working: IRST clears both integrators for the whole cleared cycle, frame marks the first counted cycle, SWAP and BSQ move only after a 0 bit, the pointer rotates after each dVBE cycle, w1 and w2 stay within ±0.3 V, and VL − EL = 0.610 V with VR − VL = 47.4 mV at the end of phi1. Its average VDDA current over the four counted cycles is 79.3 uA (78.7 uA between edges), against the 160 uA of the specification. The run is too short for a 128-cycle figure, so none of this is a row's figure.
+
+Two findings narrow the stall down. A reduced deck of bias, front end, steering and phase generator ran 400 us at reltol = 1e-3 without trouble, and adding either integrator, or only the two OTAs in unity feedback with their switched-capacitor CMFB, brought the stall back within 250 ns. Replacing every npn13G2 with a plain junction diode did not remove it, so the device that ngspice names is only the first one that fails to converge, and the cause lies with the OTAs' switched CMFB or their bias lines.
+
+The next attempt has to find the cause of that stall at ordinary tolerances (the OTAs' switched CMFB and bias lines first, and the rppd between vctl and the sink gates is not it: a copy with that resistor shorted stalled the same way), which would cut the time points per event about fivefold, and then bring the events per cycle down. The conversion rows, supply_current and min_gap stay on the pending list until then.
+
+### Start-up branch not exercised by bias_startup
+
+With the start-up devices' gates tied to VSSA in a copy of ptat_core, bias_startup gave the same 13.8 to 14.6 us at all three corners, because the 10 us supply ramp pulls the core out of its zero state by itself. The row therefore does not show that the start-up branch works. A hand run of the bias from a forced-off state at ss_cold shows it (23 us with the branch, 212 us through leakage without it), but no row holds that yet. This is why the planted circuit fault is aimed at the bias loop's phase margin and not at the start-up branch.
