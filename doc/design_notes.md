@@ -53,9 +53,23 @@ The conversion bench co-simulates the control logic in Icarus with every analog 
 
 A shorter hand run of the same deck at tt (reset released at 50 us, 925 us in all, so four counted cycles) finished in 17 minutes and shows the whole circuit working: IRST clears both integrators for the whole cleared cycle, frame marks the first counted cycle, SWAP and BSQ move only after a 0 bit, the pointer rotates after each dVBE cycle, w1 and w2 stay within ±0.3 V, and VL − EL = 0.610 V with VR − VL = 47.4 mV at the end of phi1. Its average VDDA current over the four counted cycles is 79.3 uA (78.7 uA between edges), against the 160 uA of the specification. The run is too short for a 128-cycle figure, so none of this is a row's figure.
 
-Two findings narrow the stall down. A reduced deck of bias, front end, steering and phase generator ran 400 us at reltol = 1e-3 without trouble, and adding either integrator, or only the two OTAs in unity feedback with their switched-capacitor CMFB, brought the stall back within 250 ns. Replacing every npn13G2 with a plain junction diode did not remove it, so the device that ngspice names is only the first one that fails to converge, and the cause lies with the OTAs' switched CMFB or their bias lines.
+Reduced decks at reltol = 1e-3, each run by hand at tt, narrow the stall down:
 
-The next attempt has to find the cause of that stall at ordinary tolerances (the OTAs' switched CMFB and bias lines first, and the rppd between vctl and the sink gates is not it: a copy with that resistor shorted stalled the same way), which would cut the time points per event about fivefold, and then bring the events per cycle down. The conversion rows, supply_current and min_gap stay on the pending list until then.
+| deck | result |
+|---|---|
+| bias, front end, steering, phase generator | 400 us without trouble |
+| the same with either integrator, or only the two OTAs in unity feedback | stall within 250 ns |
+| bias, front end and both OTAs in unity feedback, their CMFB switched by pulse sources | 400 us without trouble |
+| the same with the CMFB switched by the phase generator | stall at 245 ns, while P2 is still high and nothing in the OTAs has moved |
+| one OTA with the phase generator running, its CMFB held with P1 high and P2 low | 400 us without trouble |
+| one OTA with the phase generator switching its CMFB, VCM from an ideal source and IB from a resistor | 400 us without trouble |
+| the same with IB from the bias | stall at 63 us |
+| the same with VCM from the bias and IB from a resistor | stall at 237 ns |
+| every npn13G2 replaced by a junction diode, the VCM string's rppd by plain resistors, or the CMFB cap_cmim by plain capacitors | stall all the same |
+
+None of reltol up to 1e-2, abstol, gmin, pivtol, pivrel, KLU or trapezoidal integration removed it, and vntol = 1e-4 only delayed it to 1.5 us. So the device that ngspice names is only the first one that fails to converge. The stall needs the OTA's CMFB capacitors hung between VCM and IB in phi2, with both nodes driven by the bias, while the phase generator's slow delay slots are switching.
+
+The next attempt has to find the cause of that stall at ordinary tolerances (the CMFB capacitors between VCM and IB first, and the rppd between vctl and the sink gates is not it: a copy with that resistor shorted stalled the same way), which would cut the time points per event about fivefold, and then bring the events per cycle down. The conversion rows, supply_current and min_gap stay on the pending list until then.
 
 ### Start-up branch not exercised by bias_startup
 
