@@ -34,8 +34,9 @@ cframe frame 0 10f
 cbsout bs_out 0 10f
 
 * The supplies start at their corner values and the bias nodes start near their operating
-* point, because a supply ramp from zero stalls in the npn13G2 model ("timestep too small")
-* once the phase generator switches. bias_startup covers the ramp itself.
+* point, because a supply ramp from zero stalls with "timestep too small" once the phase
+* generator switches. ngspice names an npn13G2, but the stall follows the OTAs' switched
+* CMFB between VCM and IB. bias_startup covers the ramp itself.
 .ic v(xdut.vbp)=2.04 v(xdut.vbpc)=1.45 v(xdut.xbias.va)=0.66 v(xdut.xbias.vb)=0.66 v(xdut.vcm)=1.23 v(xdut.vl)=0.62 v(xdut.vr)=0.66
 .tran 20n {release + cycles*period} 0 1u uic
 
