@@ -21,7 +21,7 @@ xmd2 ib2 ib2 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 vsh sh 0 {vdd}
 rsh sh shi 1k
 rsl sl 0 1k
-xfe vdda 0 vbp vbpc shi sl sl sl sl sl sl sl shi shi shi shi shi shi vl vr 0 0 front_end
+xfe vdda 0 vbp vbpc shi sl sl sl sl sl sl sl shi shi shi shi shi shi sl shi vl vr 0 0 front_end
 
 .control
 set num_threads=1

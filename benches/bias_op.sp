@@ -26,7 +26,7 @@ xmd2 ib2_d ib2_d 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 vsh sh 0 {vdd}
 rsh sh shi 1k
 rsl sl 0 1k
-xfe vdda_fe 0 vbp vbpc shi sl sl sl sl sl sl sl shi shi shi shi shi shi vl vr el er front_end
+xfe vdda_fe 0 vbp vbpc shi sl sl sl sl sl sl sl shi shi shi shi shi shi sl shi vl vr el er front_end
 vel el 0 0
 ver er 0 0
 

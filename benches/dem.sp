@@ -41,7 +41,13 @@ rsb4 sb4r sb4 1k
 rsb5 sb5r sb5 1k
 rsb6 sb6r sb6 1k
 
-xfe vdda 0 vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 vl vr el er front_end
+* crossbar, unit bus to QL
+vswap swapr 0 0
+vswapb swapbr 0 {vdd}
+rswap swapr swap 1k
+rswapb swapbr swapb 1k
+
+xfe vdda 0 vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 swap swapb vl vr el er front_end
 vel el 0 0
 ver er 0 0
 
@@ -65,27 +71,25 @@ let ie = vector(14)
 let ier = vector(14)
 let vbe = vector(14)
 
-* one unit (source k) and six units (all but k) into QL
+* source k alone on the unit bus, which QL takes straight (one unit) and crossed (six units)
 set n = 0
 foreach k 0 1 2 3 4 5 6
+  foreach j 0 1 2 3 4 5 6
+    if $j eq $k
+      alter vs$j dc=$high
+      alter vsb$j dc=0
+    else
+      alter vs$j dc=0
+      alter vsb$j dc=$high
+    end
+  end
   foreach units 1 6
-    foreach j 0 1 2 3 4 5 6
-      set line = 0
-      if $units eq 1
-        if $j eq $k
-          set line = $high
-        end
-      else
-        if $j ne $k
-          set line = $high
-        end
-      end
-      alter vs$j dc=$line
-      if $line eq 0
-        alter vsb$j dc=$high
-      else
-        alter vsb$j dc=0
-      end
+    if $units eq 1
+      alter vswap dc=0
+      alter vswapb dc=$high
+    else
+      alter vswap dc=$high
+      alter vswapb dc=0
     end
     op
     let {$table}.pointer[$n] = $k

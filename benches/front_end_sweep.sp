@@ -41,7 +41,13 @@ rsb4 sb4r sb4 1k
 rsb5 sb5r sb5 1k
 rsb6 sb6r sb6 1k
 
-xfe vdda 0 vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 vl vr el er front_end
+* crossbar, unit bus to QL
+vswap swapr 0 0
+vswapb swapbr 0 {vdd}
+rswap swapr swap 1k
+rswapb swapbr swapb 1k
+
+xfe vdda 0 vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 swap swapb vl vr el er front_end
 vel el 0 0
 ver er 0 0
 
@@ -49,20 +55,16 @@ ver er 0 0
 set num_threads=1
 * dVBE is read to a tenth of a microvolt, so the solver tolerances are tightened.
 option reltol=1e-6 vntol=1e-9
-save vl vdda
+save vl vdda xfe.d1
 
 * one unit into QL
 dc temp 0 60 10
 set one = $curplot
 let high = v(vdda)[0]
 
-* six units into QL
-alter vs0 dc=0
-alter vsb0 dc=$&high
-foreach k 1 2 3 4 5 6
-  alter vs$k dc=$&high
-  alter vsb$k dc=0
-end
+* six units into QL, buses crossed
+alter vswap dc=$&high
+alter vswapb dc=0
 dc temp 0 60 10
 
 let vbe = {$one}.v(vl)
@@ -75,5 +77,26 @@ foreach t 0 10 20 30 40 50 60
   echo "dvbe_$t = $&dvbe_t"
   let i = i + 1
 end
+
+* saturation margins (VDS - VDSAT) at the corner's own temperature, six units into QL
+* The parameter names sit in variables because ngspice reads $name[vds] as an element of a list.
+op
+set model = .nsg13_hv_pmos
+set vds = [vds]
+set vdsat = [vdss]
+let source_margin = 10
+let cascode_margin = 10
+foreach k 0 1 2 3 4 5 6
+  set source = n.xfe.xmu$k$model
+  set cascode = n.xfe.xmc$k$model
+  let margin = @$source$vds - @$source$vdsat
+  let source_margin = source_margin * (source_margin lt margin) + margin * (margin le source_margin)
+  let margin = @$cascode$vds - @$cascode$vdsat
+  let cascode_margin = cascode_margin * (cascode_margin lt margin) + margin * (margin le cascode_margin)
+end
+let switch_drop_mv = (v(xfe.d1) - v(vl)) * 1e3
+echo "source_margin_v = $&source_margin"
+echo "cascode_margin_v = $&cascode_margin"
+echo "switch_drop_mv = $&switch_drop_mv"
 .endc
 .end

@@ -2,20 +2,29 @@
 
 ## Front end
 
-Each of the seven unit sources is one `sg13_hv_pmos` of 2 × 10 µm with its own 2 × 2 µm cascode, the same pair as in `ptat_core`, so every unit carries the core's branch current. The cascode drain goes to QL or QR through a transmission gate. S_k high closes the gate to VL and SB_k high the one to VR. Near VBE the NMOS half does the work, because the PMOS half has its body at VDDA and stays nearly off at 0.6 V. The drop across the gate is about 1 mV at one unit.
+Each of the seven unit sources is one `sg13_hv_pmos` of 2 × 10 µm with its own 2 × 2 µm cascode, the same pair as in `ptat_core`, so every unit carries the core's branch current. The cascode drain of source k goes through one NMOS to the unit bus (S_k high) or through another to the six-unit bus (SB_k high). A source therefore only changes its bus when the pointer moves. A PMOS beside these NMOS would stay off at VBE with its body at VDDA, so each selector is a single NMOS.
+
+A crossbar of four NMOS switches joins the two buses to QL and QR. With SWAP low the unit bus goes to VL and the six-unit bus to VR, and with SWAP high the two are crossed. A swap thus moves four gates on two lines (SWAP, SWAPB) instead of fourteen steering lines. We tried transmission gates here too, but their PMOS halves stay off at VBE and did not change the swap glitch on VL and VR, so they were left out. SWAP and SWAPB each carry two gates, about 4 fF without the wire. The block has 32 MOS and the two npn13G2 (the first front end had 42 MOS).
+
+The sources are current outputs, so the series resistance of two switches only adds a drop and does not change the currents. At six units the selector and the crossbar drop 13 to 17 mV together (`switch_drop_mv`), of which the crossbar takes about 10 mV.
 
 QL and QR are npn13G2 with Nx = 8, collector tied to base. At Nx = 8 the emitter resistance is about 3.6 Ω, so the ohmic part of dVBE between one and six units is about 18 µV (23 µV with the wcs resistances). Nx = 4 would give 36 µV typical and 45 µV at wcs. A three-term fit of the `dem` points recovers this resistance (3.3 to 3.8 Ω in the tt samples) and moves the residue by at most 1 nV against the plain fit, so `tobel.dem_post` fits VBE against ln(IE) only.
 
-At ss_cold (3.0 V, 0 °C) with the PTAT bias, a unit carries 0.83 µA, the unit source drain sits at 2.43 V and the cascode drain at 0.66 V with VBPC at 1.22 V, so both PMOS devices are saturated with more than 1 V to spare.
+The worst headroom is at ss_cold (3.0 V, 0 °C) with six units through both switches into a cold transistor. There VL is 0.699 V, the six-unit bus 0.708 V and the cascode drains 0.712 V, so every cascode has 1.53 V above its saturation voltage. Every unit source has 0.22 V above its own, which is set by VBPC from the bias and not by the front end. `front_end_sweep` prints both margins at each corner.
 
 | port | level | meaning |
 |---|---|---|
 | VDDA, VSSA | 3.0 to 3.6 V, 0 V | supply |
 | VBP, VBPC | from `bias` | unit source and cascode gates |
-| S0 … S6 | 0 / VDDA | high steers source k to QL |
-| SB0 … SB6 | 0 / VDDA | complement of S_k, high steers source k to QR |
+| S0 … S6 | 0 / VDDA | high puts source k on the unit bus |
+| SB0 … SB6 | 0 / VDDA | complement of S_k, high puts source k on the six-unit bus |
+| SWAP, SWAPB | 0 / VDDA | from `phase_gen`, SWAP low joins the unit bus to VL and the six-unit bus to VR, SWAP high crosses them |
 | VL, VR | about 0.55 to 0.70 V | collector and base of QL and QR |
 | EL, ER | 0 V | emitters, joined to VSSA by their own wire at the top |
+
+The two buses (20 fF each) and the local ends of VL, VR, EL and ER carry wire estimates inside `front_end`. The lines between the blocks (S, SB, SWAP, SWAPB and the runs of VL and VR to the banks) get theirs in `tobel_therm`, and `steering_tran` adds the same values.
+
+A swap first pulls the node that is about to rise down by up to 15 mV, which is a third of the dVBE step that the swap makes anyway. We ran the front end and the steering by hand with the PTAT bias and the wire estimates of the top level (50 fF more on VL and VR, and on SWAP, SWAPB and LATCH). After a swap, VL and VR are back within 10 µV of their final values after 69 ns at tt, 72 ns at ff_hot and 110 ns at ss_cold, and within 1 µV after 200 ns at ss_cold. After a pointer move together with the return of the swap they take 38 to 48 ns. The banks of the integrators are open in the gaps, and whatever is left when the next phase closes settles with the bank attached.
 
 ## Level shifter
 
@@ -30,33 +39,52 @@ A cross-coupled pair of long 0.3 × 2 µm PMOS pull-ups against 4 × 0.45 µm NM
 
 ## Steering
 
-Each line has a transmission-gate latch (transparent while LATCH is high, feedback gate closed while it is low) followed by a transmission-gate mux that picks q or its complement by SWAP, and two inverters that make S_k and SB_k. SB_k therefore lags S_k by one inverter delay. The outputs drive the front-end gates directly.
+Each line has a jam latch and an output inverter. A transmission gate on LATCH and its complement writes PTR_k into the latch node while LATCH is high. The node drives an inverter that makes SB_k, and a weak inverter (0.3 × 4 µm NMOS, 0.3 × 2 µm PMOS) feeds SB_k back to the node, so the latch is static and holds for as long as needed. A second inverter makes S_k from SB_k, so S_k lags SB_k by one gate. Both lines are driven by full inverters, and the keeper never drives a line that leaves the block.
+
+The pass gate overrides the keeper within a fraction of a nanosecond. In hand runs of `steering_tran` a LATCH pulse of 0.6 ns at half height still wrote every line at ss_cold and at five crossed corners (sf and fs at 3.0 V and 0 °C, fs at 3.0 V and 60 °C, sf at 3.6 V and 60 °C, fs at 3.6 V and 0 °C), against the 5 ns that `phase_gen` gives at its shortest. S and SB settle within 1 ns after LATCH rises, so they switch within the LATCH cluster of the rising gap.
+
+One inverter for LATCHB is shared by the seven lines. The block has 58 MOS (the first steering, with its swap gates, had 116). Without the wire it puts about 14 fF on LATCH. The PTR, LATCH, S and SB lines get their wire estimates in `tobel_therm`, as for the front end.
+
+After power-up the latches hold arbitrary values until the first LATCH pulse. S_k and SB_k are still complements, so each source sits on exactly one bus, but the unit bus can carry any number of sources until then.
 
 | port | level | meaning |
 |---|---|---|
 | VDDA, VSSA | 3.3 V, 0 V | supply |
 | PTR0 … PTR6 | 0 / VDDA | one-hot pointer from the level shifters |
-| SWAP | 0 / VDDA | from phase_gen, inverts every line while high |
-| LATCH | 0 / VDDA | from phase_gen, latch transparent while high |
-| S0 … S6, SB0 … SB6 | 0 / VDDA | S_k = latched PTR_k XOR SWAP, SB_k its complement |
+| LATCH | 0 / VDDA | from `phase_gen`, latch transparent while high |
+| S0 … S6, SB0 … SB6 | 0 / VDDA | S_k = latched PTR_k, SB_k its complement |
 
 ## Results
 
-`front_end_sweep`, pointer at source 0, fed by `bias`. VBE is QL at one unit and dVBE is QL at six units minus QL at one unit, both in volts.
+`front_end_sweep`, pointer at source 0, fed by `bias`. VBE is QL at one unit (SWAP low) and dVBE is QL at six units (SWAP high) minus QL at one unit, both in volts.
 
 | temp (°C) | VBE tt | dVBE tt | VBE ss_cold | dVBE ss_cold | VBE ff_hot | dVBE ff_hot |
 |---|---|---|---|---|---|---|
-| 0 | 0.650739 | 0.0429766 | 0.655657 | 0.0429819 | 0.647728 | 0.0429715 |
-| 10 | 0.635827 | 0.0446249 | 0.640932 | 0.0446305 | 0.632703 | 0.0446196 |
-| 20 | 0.620822 | 0.0462786 | 0.626114 | 0.0462844 | 0.617583 | 0.0462731 |
-| 30 | 0.605724 | 0.0479376 | 0.611203 | 0.0479436 | 0.602370 | 0.0479319 |
-| 40 | 0.590533 | 0.0496019 | 0.596201 | 0.0496081 | 0.587065 | 0.0495961 |
-| 50 | 0.575251 | 0.0512716 | 0.581107 | 0.0512780 | 0.571667 | 0.0512656 |
-| 60 | 0.559878 | 0.0529466 | 0.565923 | 0.0529532 | 0.556179 | 0.0529404 |
+| 0 | 0.650739 | 0.0429766 | 0.655657 | 0.0429819 | 0.647728 | 0.0429716 |
+| 10 | 0.635827 | 0.0446249 | 0.640932 | 0.0446305 | 0.632703 | 0.0446198 |
+| 20 | 0.620822 | 0.0462786 | 0.626114 | 0.0462844 | 0.617583 | 0.0462733 |
+| 30 | 0.605724 | 0.0479376 | 0.611203 | 0.0479436 | 0.602370 | 0.0479321 |
+| 40 | 0.590533 | 0.0496019 | 0.596201 | 0.0496081 | 0.587064 | 0.0495964 |
+| 50 | 0.575251 | 0.0512716 | 0.581107 | 0.0512780 | 0.571667 | 0.0512659 |
+| 60 | 0.559878 | 0.0529467 | 0.565923 | 0.0529532 | 0.556178 | 0.0529409 |
 
 dVBE is 1.9 % above kT/q·ln 6, which is the emission coefficient of the model (nf = 1.018) plus the ohmic term. From the tt end points, VBE falls by 1.514 mV/K and dVBE rises by 0.166 mV/K, so a flat VBE + α·dVBE needs α of about 9.1.
 
-`dem`, 20 mismatch samples at tt, 0 and 60 °C: the largest `dvbe_error_uv` is 0.32 µV (limit 20 µV), and `fixed_error_uv` has a spread of 101 µV at 0 °C and 104 µV at 60 °C. Three samples each at ss_cold and ff_hot stay below 0.36 µV.
+The first front end, which steered each source straight to QL or QR through transmission gates, gave the same figures within 0.03 µV except at ff_hot. There VBE is now 0.14 to 0.49 µV lower and dVBE 0.12 to 0.41 µV higher from 0 to 60 °C. The PMOS halves of the old gates leaked from their wells at VDDA into VL and VR. At 60 °C the current that reached QL beyond its own source was 19.8 pA, and it is now -0.6 pA, so the new figures are the closer ones.
+
+| corner | source_margin_v | cascode_margin_v | switch_drop_mv |
+|---|---|---|---|
+| tt | 0.264 | 1.753 | 14.6 |
+| ss_cold | 0.221 | 1.527 | 13.2 |
+| ff_hot | 0.323 | 1.947 | 17.0 |
+
+`dem`, 20 mismatch samples at 0 and 60 °C. The residue is the largest `dvbe_error_uv` (limit 20 µV), and the spread is the sigma of `fixed_error_uv`.
+
+| corner | residue at 0 °C (µV) | residue at 60 °C (µV) | spread at 0 °C (µV) | spread at 60 °C (µV) |
+|---|---|---|---|---|
+| tt | 0.340 | 0.331 | 103 | 108 |
+| ss_cold | 0.356 | 0.341 | 105 | 110 |
+| ff_hot | 0.309 | 0.315 | 101 | 105 |
 
 | bench | corner | figures |
 |---|---|---|
@@ -64,8 +92,18 @@ dVBE is 1.9 % above kT/q·ln 6, which is the emission coefficient of the model (
 | level_shifter_tran | ss_cold | flips = 1, delay_rise_ns = 0.551, delay_fall_ns = 3.661 |
 | level_shifter_tran | ff_hot | flips = 1, delay_rise_ns = 0.253, delay_fall_ns = 2.431 |
 | level_shifter_tran, by hand | sf, 3.6 V, VDDD 1.08 V, 0 °C | flips = 1, delay_rise_ns = 0.471, delay_fall_ns = 2.713 |
-| steering_tran | tt | wrong_outputs = 0 of 112, delay_latch_ns = 1.125, delay_swap_ns = 0.370 |
-| steering_tran | ss_cold | wrong_outputs = 0 of 112, delay_latch_ns = 1.328, delay_swap_ns = 0.490 |
-| steering_tran | ff_hot | wrong_outputs = 0 of 112, delay_latch_ns = 1.005, delay_swap_ns = 0.307 |
+| steering_tran | tt | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.779, latch_to_s_fall_ns = 0.629 |
+| steering_tran | ss_cold | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.936, latch_to_s_fall_ns = 0.773 |
+| steering_tran | ff_hot | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.679, latch_to_s_fall_ns = 0.534 |
+| steering_tran, by hand | sf, 3.0 V, 0 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.809, latch_to_s_fall_ns = 0.657 |
+| steering_tran, by hand | fs, 3.0 V, 0 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.809, latch_to_s_fall_ns = 0.658 |
+| steering_tran, by hand | sf, 3.6 V, 60 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.770, latch_to_s_fall_ns = 0.618 |
+| steering_tran, by hand | fs, 3.6 V, 60 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.773, latch_to_s_fall_ns = 0.624 |
+| steering_tran, by hand | sf, 3.6 V, 0 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.703, latch_to_s_fall_ns = 0.556 |
+| steering_tran, by hand | fs, 3.0 V, 60 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.895, latch_to_s_fall_ns = 0.739 |
+| steering_tran, by hand | ss, 3.6 V, 60 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.890, latch_to_s_fall_ns = 0.735 |
+| steering_tran, by hand | ff, 3.0 V, 0 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.707, latch_to_s_fall_ns = 0.565 |
 
 The hand run at sf used typical resistors, capacitors and HBTs, and the kit buffer at the same MOS corner. At that corner the shifter still flips with VDDD at 0.8 V (5.4 and 10.9 ns) and fails at 0.7 V.
+
+The `steering_tran` hand runs used typical resistors, capacitors and HBTs. Each LATCH pulse is 5 ns at half height with 0.5 ns edges, fed through 1 kOhm, and the pointer walks over all seven lines before every line is turned against the latched value for a hold of 125 µs.
