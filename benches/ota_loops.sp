@@ -14,14 +14,17 @@ xcvcm1 vcm 0 cap_cmim w=58u l=58u
 xcvcm2 vcm 0 cap_cmim w=58u l=58u
 
 * phase lines as in integrator_tran; the dc values set the static phase of each AC run
-vp1 p1s 0 dc 0 pulse({vdd} 0 30.2u 10n 10n 63.09u 125u)
-vp1b p1bs 0 dc 0 pulse(0 {vdd} 30.2u 10n 10n 63.09u 125u)
-vp1e p1es 0 dc 0 pulse({vdd} 0 30u 10n 10n 63.29u 125u)
-vp1eb p1ebs 0 dc 0 pulse(0 {vdd} 30u 10n 10n 63.29u 125u)
-vp2 p2s 0 dc 0 pulse(0 {vdd} 30.8u 10n 10n 61.89u 125u)
-vp2b p2bs 0 dc 0 pulse({vdd} 0 30.8u 10n 10n 61.89u 125u)
-vp2e p2es 0 dc 0 pulse(0 {vdd} 30.8u 10n 10n 61.69u 125u)
-vp2eb p2ebs 0 dc 0 pulse({vdd} 0 30.8u 10n 10n 61.69u 125u)
+.param slot=150n late=5n edge=5n
+.param p1low={62.5u + 2*slot - edge}
+.param p2high={62.5u - 2*slot - edge}
+vp1e p1es 0 dc 0 pulse({vdd} 0 30u {edge} {edge} {p1low} 125u)
+vp1eb p1ebs 0 dc 0 pulse(0 {vdd} 30u {edge} {edge} {p1low} 125u)
+vp1 p1s 0 dc 0 pulse({vdd} 0 {30u + late} {edge} {edge} {p1low} 125u)
+vp1b p1bs 0 dc 0 pulse(0 {vdd} {30u + late} {edge} {edge} {p1low} 125u)
+vp2e p2es 0 dc 0 pulse(0 {vdd} {30u + 2*slot} {edge} {edge} {p2high} 125u)
+vp2eb p2ebs 0 dc 0 pulse({vdd} 0 {30u + 2*slot} {edge} {edge} {p2high} 125u)
+vp2 p2s 0 dc 0 pulse(0 {vdd} {30u + 2*slot + late} {edge} {edge} {p2high} 125u)
+vp2b p2bs 0 dc 0 pulse({vdd} 0 {30u + 2*slot + late} {edge} {edge} {p2high} 125u)
 rp1 p1s p1 1k
 rp1b p1bs p1b 1k
 rp1e p1es p1e 1k
@@ -30,20 +33,33 @@ rp2 p2s p2 1k
 rp2b p2bs p2b 1k
 rp2e p2es p2e 1k
 rp2eb p2ebs p2eb 1k
+cp1 p1 0 100f
+cp1b p1b 0 100f
+cp1e p1e 0 100f
+cp1eb p1eb 0 100f
+cp2 p2 0 100f
+cp2b p2b 0 100f
+cp2e p2e 0 100f
+cp2eb p2eb 0 100f
 
 * reset for the first cycle, then bs = 0 1 0, so the last phi2 takes VBE
-virst irsts 0 dc 0 pwl(0 {vdd} 92.9u {vdd} 92.91u 0)
-virstb irstbs 0 dc {vdd} pwl(0 0 92.9u 0 92.91u {vdd})
-vbsq bsqs 0 dc {vdd} pwl(0 0 280.3u 0 280.31u {vdd} 405.3u {vdd} 405.31u 0)
-vbsqb bsqbs 0 dc 0 pwl(0 {vdd} 280.3u {vdd} 280.31u 0 405.3u 0 405.31u {vdd})
+.param rise0={92.5u + slot} fall0={30u + slot}
+virst irsts 0 dc 0 pwl(0 {vdd} {rise0} {vdd} {rise0 + 10n} 0)
+virstb irstbs 0 dc {vdd} pwl(0 0 {rise0} 0 {rise0 + 10n} {vdd})
+vbsq bsqs 0 dc {vdd} pwl(0 0 {fall0 + 250u} 0 {fall0 + 250.01u} {vdd} {fall0 + 375u} {vdd} {fall0 + 375.01u} 0)
+vbsqb bsqbs 0 dc 0 pwl(0 {vdd} {fall0 + 250u} {vdd} {fall0 + 250.01u} 0 {fall0 + 375u} 0 {fall0 + 375.01u} {vdd})
 rirst irsts irst 1k
 rirstb irstbs irstb 1k
 rbsq bsqs bsq 1k
 rbsqb bsqbs bsqb 1k
 
 * front end
-vvl vls 0 pwl(0 0.7 30.4u 0.7 30.42u 0.745 92.9u 0.745 92.92u 0.7 155.4u 0.7 155.42u 0.745 217.9u 0.745 217.92u 0.7 405.4u 0.7 405.42u 0.745)
-vvr vrs 0 pwl(0 0.745 30.4u 0.745 30.42u 0.7 92.9u 0.7 92.92u 0.745 155.4u 0.745 155.42u 0.7 217.9u 0.7 217.92u 0.745 405.4u 0.745 405.42u 0.7)
+vvl vls 0 pwl(0 0.7 {fall0} 0.7 {fall0 + 20n} 0.745 {rise0} 0.745 {rise0 + 20n} 0.7
++ {fall0 + 125u} 0.7 {fall0 + 125.02u} 0.745 {rise0 + 125u} 0.745 {rise0 + 125.02u} 0.7
++ {fall0 + 375u} 0.7 {fall0 + 375.02u} 0.745)
+vvr vrs 0 pwl(0 0.745 {fall0} 0.745 {fall0 + 20n} 0.7 {rise0} 0.7 {rise0 + 20n} 0.745
++ {fall0 + 125u} 0.745 {fall0 + 125.02u} 0.7 {rise0 + 125u} 0.7 {rise0 + 125.02u} 0.745
++ {fall0 + 375u} 0.745 {fall0 + 375.02u} 0.7)
 vel els 0 0
 rvl vls vl 10k
 rvr vrs vr 10k
@@ -67,6 +83,14 @@ iinj2n 0 x2n dc 0 ac 0
 xlp w2p 0 cap_cmim w=14u l=14u
 xln w2n 0 cap_cmim w=14u l=14u
 
+* routes between the blocks, as in the macro
+cwvl vl 0 50f
+cwvr vr 0 50f
+cww1p w1p 0 20f
+cww1n w1n 0 20f
+cww2p w2p 0 20f
+cww2n w2n 0 20f
+
 * common-mode loops, broken across the CMFB resistor inside each OTA
 vinjc1 xota1.cmgate xota1.vctl dc 0 ac 0
 iinjc1 0 xota1.vctl dc 0 ac 0
@@ -77,25 +101,27 @@ iinjc2 0 xota2.vctl dc 0 ac 0
 * Each branch is open during the transient. For the AC runs its resistor drops to 1 Ohm,
 * and the branch then holds at DC the charge that the transient left on an integration
 * cap or on the CMFB sense caps, while its inductor keeps it open at the loop's crossover.
+* The inductors are 1 H in the transient and 1 GH only for the AC runs, because with
+* 1 GH and a 1 us tmax the transient stopped at a late-phase edge (timestep too small).
 vfz1p x1p fz1p dc 0
-lfz1p fz1p fr1p 1e9
+lfz1p fz1p fr1p 1
 rfz1p fr1p xsc1.rightn 1e15
 vfz1n x1n fz1n dc 0
-lfz1n fz1n fr1n 1e9
+lfz1n fz1n fr1n 1
 rfz1n fr1n xsc1.rightp 1e15
 vfz2p x2p fz2p dc 0
-lfz2p fz2p fr2p 1e9
+lfz2p fz2p fr2p 1
 rfz2p fr2p w2n 1e15
 vfz2n x2n fz2n dc 0
-lfz2n fz2n fr2n 1e9
+lfz2n fz2n fr2n 1
 rfz2n fr2n w2p 1e15
 ecm1 cm1 0 vol='v(ib1) + (v(w1p) + v(w1n))/2 - v(vcm)'
 vcmd1 cm1 cmd1 dc 0
-lcm1 cmd1 cmr1 1e9
+lcm1 cmd1 cmr1 1
 rcm1 cmr1 xota1.vctl 1e15
 ecm2 cm2 0 vol='v(ib2) + (v(w2p) + v(w2n))/2 - v(vcm)'
 vcmd2 cm2 cmd2 dc 0
-lcm2 cmd2 cmr2 1e9
+lcm2 cmd2 cmr2 1
 rcm2 cmr2 xota2.vctl 1e15
 
 * The CMFB nodes have no DC path, so the transient starts from their settled levels.
@@ -113,13 +139,19 @@ define loopgain(vx1, vy1, i1, v2, i2) gainof(vx1, vy1, i1, v2, i2)*(vy1/i1)/(v2*
 save v(vdda) v(w1p) v(w1n) v(w2p) v(w2n) v(x1p) v(x1n) v(x2p) v(x2n) v(xsc1.rightn) v(xsc1.rightp) v(xota1.vctl) v(xota2.vctl) v(ib1) v(ib2) v(vcm) v(g1p) v(g2p) v(xota1.cmgate) v(xota2.cmgate) i(vinj1p) i(vinj2p) i(vinjc1) i(vinjc2)
 
 * settle the switched-capacitor state, then read it at the end of phi1 and of phi2
-tran 20n 467.5u
+tran 10n 467.5u 0 1u
 let fz1p = v(x1p) - v(xsc1.rightn)
 let fz1n = v(x1n) - v(xsc1.rightp)
 let fz2p = v(x2p) - v(w2n)
 let fz2n = v(x2n) - v(w2p)
 let cmd1 = v(xota1.vctl) - v(ib1) - (v(w1p) + v(w1n))/2 + v(vcm)
 let cmd2 = v(xota2.vctl) - v(ib2) - (v(w2p) + v(w2n))/2 + v(vcm)
+
+* A failed meas keeps its old value, so every measure starts from a mark and is checked.
+set measures = ( fz1p_a fz1n_a fz2p_a fz2n_a cmd1_a cmd2_a fz1p_b fz1n_b fz2p_b fz2n_b cmd1_b cmd2_b vh )
+foreach name $measures
+  let $name = 1e30
+end
 meas tran fz1p_a find fz1p at=404.9u
 meas tran fz1n_a find fz1n at=404.9u
 meas tran fz2p_a find fz2p at=404.9u
@@ -133,6 +165,12 @@ meas tran fz2n_b find fz2n at=467.4u
 meas tran cmd1_b find cmd1 at=467.4u
 meas tran cmd2_b find cmd2 at=467.4u
 meas tran vh find v(vdda) at=1u
+set failed = 0
+foreach name $measures
+  if $name eq 1e30
+    set failed = 1
+  end
+end
 set fz1p_a = "$&fz1p_a"
 set fz1n_a = "$&fz1n_a"
 set fz2p_a = "$&fz2p_a"
@@ -146,6 +184,12 @@ set fz2n_b = "$&fz2n_b"
 set cmd1_b = "$&cmd1_b"
 set cmd2_b = "$&cmd2_b"
 set vh = "$&vh"
+alter lfz1p = 1e9
+alter lfz1n = 1e9
+alter lfz2p = 1e9
+alter lfz2n = 1e9
+alter lcm1 = 1e9
+alter lcm2 = 1e9
 alter rfz1p = 1
 alter rfz1n = 1
 alter rfz2p = 1
@@ -188,10 +232,15 @@ alter @iinj1n[acmag] = 0
 let t = loopgain(ac1.vx1, ac1.vy1, ac1.i1, v2, i2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph0 = 1e30
+let tphc = 1e30
 meas ac tph0 find tph at=1k
 meas ac ugf_int1_dm_phi1 when tdb=0 fall=1
 meas ac tphc find tph when tdb=0 fall=1
 let pm = 180 + tphc - 360*floor((tph0 + 180)/360)
+if tph0 eq 1e30 or tphc eq 1e30
+  set failed = 1
+end
 set pm_int1_dm_phi1 = "$&pm"
 
 * int1 cm, phi1: voltage injection, then current injection
@@ -209,10 +258,15 @@ alter @iinjc1[acmag] = 0
 let t = loopgain(ac3.vx1, ac3.vy1, ac3.i1, v2, i2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph0 = 1e30
+let tphc = 1e30
 meas ac tph0 find tph at=1k
 meas ac ugf_int1_cm_phi1 when tdb=0 fall=1
 meas ac tphc find tph when tdb=0 fall=1
 let pm = 180 + tphc - 360*floor((tph0 + 180)/360)
+if tph0 eq 1e30 or tphc eq 1e30
+  set failed = 1
+end
 set pm_int1_cm_phi1 = "$&pm"
 
 * int2 dm, phi1: voltage injection, then current injection
@@ -234,10 +288,15 @@ alter @iinj2n[acmag] = 0
 let t = loopgain(ac5.vx1, ac5.vy1, ac5.i1, v2, i2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph0 = 1e30
+let tphc = 1e30
 meas ac tph0 find tph at=1k
 meas ac ugf_int2_dm_phi1 when tdb=0 fall=1
 meas ac tphc find tph when tdb=0 fall=1
 let pm = 180 + tphc - 360*floor((tph0 + 180)/360)
+if tph0 eq 1e30 or tphc eq 1e30
+  set failed = 1
+end
 set pm_int2_dm_phi1 = "$&pm"
 
 * int2 cm, phi1: voltage injection, then current injection
@@ -255,10 +314,15 @@ alter @iinjc2[acmag] = 0
 let t = loopgain(ac7.vx1, ac7.vy1, ac7.i1, v2, i2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph0 = 1e30
+let tphc = 1e30
 meas ac tph0 find tph at=1k
 meas ac ugf_int2_cm_phi1 when tdb=0 fall=1
 meas ac tphc find tph when tdb=0 fall=1
 let pm = 180 + tphc - 360*floor((tph0 + 180)/360)
+if tph0 eq 1e30 or tphc eq 1e30
+  set failed = 1
+end
 set pm_int2_cm_phi1 = "$&pm"
 
 * phi2 switch states and the charge left at the end of phi2
@@ -296,10 +360,15 @@ alter @iinj1n[acmag] = 0
 let t = loopgain(ac9.vx1, ac9.vy1, ac9.i1, v2, i2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph0 = 1e30
+let tphc = 1e30
 meas ac tph0 find tph at=1k
 meas ac ugf_int1_dm_phi2 when tdb=0 fall=1
 meas ac tphc find tph when tdb=0 fall=1
 let pm = 180 + tphc - 360*floor((tph0 + 180)/360)
+if tph0 eq 1e30 or tphc eq 1e30
+  set failed = 1
+end
 set pm_int1_dm_phi2 = "$&pm"
 
 * int1 cm, phi2: voltage injection, then current injection
@@ -317,10 +386,15 @@ alter @iinjc1[acmag] = 0
 let t = loopgain(ac11.vx1, ac11.vy1, ac11.i1, v2, i2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph0 = 1e30
+let tphc = 1e30
 meas ac tph0 find tph at=1k
 meas ac ugf_int1_cm_phi2 when tdb=0 fall=1
 meas ac tphc find tph when tdb=0 fall=1
 let pm = 180 + tphc - 360*floor((tph0 + 180)/360)
+if tph0 eq 1e30 or tphc eq 1e30
+  set failed = 1
+end
 set pm_int1_cm_phi2 = "$&pm"
 
 * int2 dm, phi2: voltage injection, then current injection
@@ -342,10 +416,15 @@ alter @iinj2n[acmag] = 0
 let t = loopgain(ac13.vx1, ac13.vy1, ac13.i1, v2, i2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph0 = 1e30
+let tphc = 1e30
 meas ac tph0 find tph at=1k
 meas ac ugf_int2_dm_phi2 when tdb=0 fall=1
 meas ac tphc find tph when tdb=0 fall=1
 let pm = 180 + tphc - 360*floor((tph0 + 180)/360)
+if tph0 eq 1e30 or tphc eq 1e30
+  set failed = 1
+end
 set pm_int2_dm_phi2 = "$&pm"
 
 * int2 cm, phi2: voltage injection, then current injection
@@ -363,10 +442,15 @@ alter @iinjc2[acmag] = 0
 let t = loopgain(ac15.vx1, ac15.vy1, ac15.i1, v2, i2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+let tph0 = 1e30
+let tphc = 1e30
 meas ac tph0 find tph at=1k
 meas ac ugf_int2_cm_phi2 when tdb=0 fall=1
 meas ac tphc find tph when tdb=0 fall=1
 let pm = 180 + tphc - 360*floor((tph0 + 180)/360)
+if tph0 eq 1e30 or tphc eq 1e30
+  set failed = 1
+end
 set pm_int2_cm_phi2 = "$&pm"
 
 let pm_int1_dm_phi1_deg = $pm_int1_dm_phi1
@@ -381,17 +465,20 @@ let pm_int2_dm_deg = (pm_int2_dm_phi1_deg lt pm_int2_dm_phi2_deg)*pm_int2_dm_phi
 let pm_int2_cm_phi1_deg = $pm_int2_cm_phi1
 let pm_int2_cm_phi2_deg = $pm_int2_cm_phi2
 let pm_int2_cm_deg = (pm_int2_cm_phi1_deg lt pm_int2_cm_phi2_deg)*pm_int2_cm_phi1_deg + (pm_int2_cm_phi1_deg ge pm_int2_cm_phi2_deg)*pm_int2_cm_phi2_deg
-echo "pm_int1_dm_phi1_deg = $&pm_int1_dm_phi1_deg"
-echo "pm_int1_dm_phi2_deg = $&pm_int1_dm_phi2_deg"
-echo "pm_int1_cm_phi1_deg = $&pm_int1_cm_phi1_deg"
-echo "pm_int1_cm_phi2_deg = $&pm_int1_cm_phi2_deg"
-echo "pm_int2_dm_phi1_deg = $&pm_int2_dm_phi1_deg"
-echo "pm_int2_dm_phi2_deg = $&pm_int2_dm_phi2_deg"
-echo "pm_int2_cm_phi1_deg = $&pm_int2_cm_phi1_deg"
-echo "pm_int2_cm_phi2_deg = $&pm_int2_cm_phi2_deg"
-echo "pm_int1_dm_deg = $&pm_int1_dm_deg"
-echo "pm_int1_cm_deg = $&pm_int1_cm_deg"
-echo "pm_int2_dm_deg = $&pm_int2_dm_deg"
-echo "pm_int2_cm_deg = $&pm_int2_cm_deg"
+echo "measure_failed = $failed"
+if $failed eq 0
+  echo "pm_int1_dm_phi1_deg = $&pm_int1_dm_phi1_deg"
+  echo "pm_int1_dm_phi2_deg = $&pm_int1_dm_phi2_deg"
+  echo "pm_int1_cm_phi1_deg = $&pm_int1_cm_phi1_deg"
+  echo "pm_int1_cm_phi2_deg = $&pm_int1_cm_phi2_deg"
+  echo "pm_int2_dm_phi1_deg = $&pm_int2_dm_phi1_deg"
+  echo "pm_int2_dm_phi2_deg = $&pm_int2_dm_phi2_deg"
+  echo "pm_int2_cm_phi1_deg = $&pm_int2_cm_phi1_deg"
+  echo "pm_int2_cm_phi2_deg = $&pm_int2_cm_phi2_deg"
+  echo "pm_int1_dm_deg = $&pm_int1_dm_deg"
+  echo "pm_int1_cm_deg = $&pm_int1_cm_deg"
+  echo "pm_int2_dm_deg = $&pm_int2_dm_deg"
+  echo "pm_int2_cm_deg = $&pm_int2_cm_deg"
+end
 .endc
 .end

@@ -42,4 +42,19 @@ xmb2 bsb q VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xml1 BS_LV bsb VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1   ; wide because VSG is only VDDD
 xml2 BS_LV bsb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
+* wiring
+cwtail tail VSSA 2f  ; wire estimate
+cwx1 x1 VSSA 2f  ; wire estimate
+cwx2 x2 VSSA 2f  ; wire estimate
+cwon on VSSA 3f  ; wire estimate
+cwop op VSSA 3f  ; wire estimate
+cwset set VSSA 3f  ; wire estimate
+cwreset reset VSSA 3f  ; wire estimate
+cwq1 q1 VSSA 1f  ; wire estimate
+cwqb1 qb1 VSSA 1f  ; wire estimate
+cwq q VSSA 3f  ; wire estimate
+cwqb qb VSSA 3f  ; wire estimate
+cwbsb bsb VSSA 2f  ; wire estimate
+cwbs BS VSSA 5f  ; wire estimate
+cwbslv BS_LV VSSA 20f  ; wire estimate
 .ends comparator

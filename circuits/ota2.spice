@@ -42,8 +42,27 @@ xs5 cmsa P1 OUTP VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xs6 cmsb P1 vctl VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xs7 cmsc P1 OUTN VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xs8 cmsd P1 vctl VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-cw1 vctl VSSA 2f  ; wire estimate
 
 * The loop bench breaks the common-mode loop across this resistor.
 xrcm vctl cmgate VSSA rppd w=0.5u l=1u
+
+* wiring
+cwib IB VSSA 5f  ; wire estimate
+cwvcm VCM VSSA 5f  ; wire estimate
+cwpbias pbias VSSA 5f  ; wire estimate
+cwpcasc pcasc VSSA 5f  ; wire estimate
+cwncasc ncasc VSSA 5f  ; wire estimate
+cwtail tail VSSA 3f  ; wire estimate
+cwfolda folda VSSA 5f  ; wire estimate
+cwfoldb foldb VSSA 5f  ; wire estimate
+cwloada loada VSSA 2f  ; wire estimate
+cwloadb loadb VSSA 2f  ; wire estimate
+cwoutp OUTP VSSA 10f  ; wire estimate
+cwoutn OUTN VSSA 10f  ; wire estimate
+cwvctl vctl VSSA 3f  ; wire estimate
+cwcmgate cmgate VSSA 3f  ; wire estimate
+cwcmsa cmsa VSSA 2f  ; wire estimate
+cwcmsb cmsb VSSA 2f  ; wire estimate
+cwcmsc cmsc VSSA 2f  ; wire estimate
+cwcmsd cmsd VSSA 2f  ; wire estimate
 .ends ota2

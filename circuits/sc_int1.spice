@@ -2,18 +2,36 @@
 .subckt sc_int1 VDDA VSSA VL VR EL XP XN OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB BSQ BSQB IRST IRSTB
 
 * input bank, five units a side
-* No switches: XP and XN float in every gap, so the bank moves exactly the charge of
-* VL and VR as they stand when P1E and when P2E open.
-xcbp1 XP VL cap_cmim w=16u l=16u
-xcbp2 XP VL cap_cmim w=16u l=16u
-xcbp3 XP VL cap_cmim w=16u l=16u
-xcbp4 XP VL cap_cmim w=16u l=16u
-xcbp5 XP VL cap_cmim w=16u l=16u
-xcbn1 XN VR cap_cmim w=16u l=16u
-xcbn2 XN VR cap_cmim w=16u l=16u
-xcbn3 XN VR cap_cmim w=16u l=16u
-xcbn4 XN VR cap_cmim w=16u l=16u
-xcbn5 XN VR cap_cmim w=16u l=16u
+xcbp1 XP bankl cap_cmim w=16u l=16u
+xcbp2 XP bankl cap_cmim w=16u l=16u
+xcbp3 XP bankl cap_cmim w=16u l=16u
+xcbp4 XP bankl cap_cmim w=16u l=16u
+xcbp5 XP bankl cap_cmim w=16u l=16u
+xcbn1 XN bankr cap_cmim w=16u l=16u
+xcbn2 XN bankr cap_cmim w=16u l=16u
+xcbn3 XN bankr cap_cmim w=16u l=16u
+xcbn4 XN bankr cap_cmim w=16u l=16u
+xcbn5 XN bankr cap_cmim w=16u l=16u
+
+* bank bottom plates, on VL and VR in both phases and open in the gaps
+* The steering moves VL and VR inside the gaps, where OTA1 has no feedback, so the bank
+* must not see them there. These late-phase gates open after P1E or P2E and close after them.
+xsbl1n bankl P1 VL VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsbl1p bankl P1B VL VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xsbl2n bankl P2 VL VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsbl2p bankl P2B VL VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xsbr1n bankr P1 VR VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsbr1p bankr P1B VR VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xsbr2n bankr P2 VR VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsbr2p bankr P2B VR VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+
+* ballast unit on each bank bottom
+* In the gaps every cap on XP and XN floats, and after a VBE cycle the charge that the VBE
+* cap's P2 switch leaves steps XP - XN by about 9 mV while OTA1 has no feedback. These units
+* bring that to about 2 mV. They cost nothing in the transfer, because the bottoms are driven
+* in both phases.
+xcgl bankl VSSA cap_cmim w=16u l=16u
+xcgr bankr VSSA cap_cmim w=16u l=16u
 
 * VBE unit and its dummy on the other side
 xcv XN vbot cap_cmim w=16u l=16u
@@ -68,6 +86,15 @@ xsd3p dummysel BSQB EL VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xsd4n dummysel BSQB EL VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xsd4p dummysel BSQ EL VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 
+* wiring
 cwxp XP VSSA 5f  ; wire estimate
 cwxn XN VSSA 5f  ; wire estimate
+cwbankl bankl VSSA 5f  ; wire estimate
+cwbankr bankr VSSA 5f  ; wire estimate
+cwrightn rightn VSSA 3f  ; wire estimate
+cwrightp rightp VSSA 3f  ; wire estimate
+cwvbot vbot VSSA 2f  ; wire estimate
+cwvsel vsel VSSA 2f  ; wire estimate
+cwdummybot dummybot VSSA 2f  ; wire estimate
+cwdummysel dummysel VSSA 2f  ; wire estimate
 .ends sc_int1

@@ -31,28 +31,38 @@ xstb1n topb P1E XP VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xstb1p topb P1EB XP VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 
 * front-end bank, ten units a side for k2*b*alpha = 10/3
-* No bottom switches: the tops float in every gap, so the bank takes VL and VR as they
-* stand when P1E and when P2E open.
-xcbp1 topp VL cap_cmim w=8u l=8u
-xcbp2 topp VL cap_cmim w=8u l=8u
-xcbp3 topp VL cap_cmim w=8u l=8u
-xcbp4 topp VL cap_cmim w=8u l=8u
-xcbp5 topp VL cap_cmim w=8u l=8u
-xcbp6 topp VL cap_cmim w=8u l=8u
-xcbp7 topp VL cap_cmim w=8u l=8u
-xcbp8 topp VL cap_cmim w=8u l=8u
-xcbp9 topp VL cap_cmim w=8u l=8u
-xcbp10 topp VL cap_cmim w=8u l=8u
-xcbn1 topn VR cap_cmim w=8u l=8u
-xcbn2 topn VR cap_cmim w=8u l=8u
-xcbn3 topn VR cap_cmim w=8u l=8u
-xcbn4 topn VR cap_cmim w=8u l=8u
-xcbn5 topn VR cap_cmim w=8u l=8u
-xcbn6 topn VR cap_cmim w=8u l=8u
-xcbn7 topn VR cap_cmim w=8u l=8u
-xcbn8 topn VR cap_cmim w=8u l=8u
-xcbn9 topn VR cap_cmim w=8u l=8u
-xcbn10 topn VR cap_cmim w=8u l=8u
+xcbp1 topp bankl cap_cmim w=8u l=8u
+xcbp2 topp bankl cap_cmim w=8u l=8u
+xcbp3 topp bankl cap_cmim w=8u l=8u
+xcbp4 topp bankl cap_cmim w=8u l=8u
+xcbp5 topp bankl cap_cmim w=8u l=8u
+xcbp6 topp bankl cap_cmim w=8u l=8u
+xcbp7 topp bankl cap_cmim w=8u l=8u
+xcbp8 topp bankl cap_cmim w=8u l=8u
+xcbp9 topp bankl cap_cmim w=8u l=8u
+xcbp10 topp bankl cap_cmim w=8u l=8u
+xcbn1 topn bankr cap_cmim w=8u l=8u
+xcbn2 topn bankr cap_cmim w=8u l=8u
+xcbn3 topn bankr cap_cmim w=8u l=8u
+xcbn4 topn bankr cap_cmim w=8u l=8u
+xcbn5 topn bankr cap_cmim w=8u l=8u
+xcbn6 topn bankr cap_cmim w=8u l=8u
+xcbn7 topn bankr cap_cmim w=8u l=8u
+xcbn8 topn bankr cap_cmim w=8u l=8u
+xcbn9 topn bankr cap_cmim w=8u l=8u
+xcbn10 topn bankr cap_cmim w=8u l=8u
+
+* bank bottom plates, on VL and VR in both phases and open in the gaps
+* The late-phase gates open after the tops float and close after the tops are connected,
+* so the bank samples VL and VR as they stand when P1E and P2E open and never sees a steering step.
+xsbl1n bankl P1 VL VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsbl1p bankl P1B VL VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xsbl2n bankl P2 VL VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsbl2p bankl P2B VL VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xsbr1n bankr P1 VR VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsbr1p bankr P1B VR VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xsbr2n bankr P2 VR VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xsbr2p bankr P2B VR VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 
 * VBE caps for k2*b = 1/3, and their dummies on the other side
 xcv1 topn vbot cap_cmim w=8u l=8u
@@ -110,6 +120,19 @@ xsrpp XP IRSTB OUTN VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xsrnn XN IRST OUTP VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xsrnp XN IRSTB OUTP VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 
+* wiring
 cwxp XP VSSA 5f  ; wire estimate
 cwxn XN VSSA 5f  ; wire estimate
+cwtopa topa VSSA 2f  ; wire estimate
+cwtopb topb VSSA 2f  ; wire estimate
+cwbota bota VSSA 2f  ; wire estimate
+cwbotb botb VSSA 2f  ; wire estimate
+cwtopp topp VSSA 5f  ; wire estimate
+cwtopn topn VSSA 5f  ; wire estimate
+cwbankl bankl VSSA 5f  ; wire estimate
+cwbankr bankr VSSA 5f  ; wire estimate
+cwvbot vbot VSSA 2f  ; wire estimate
+cwvsel vsel VSSA 2f  ; wire estimate
+cwdummybot dummybot VSSA 2f  ; wire estimate
+cwdummysel dummysel VSSA 2f  ; wire estimate
 .ends sc_int2

@@ -24,6 +24,19 @@ The CMFB is the usual switched-capacitor one. Two sense caps (`12 x 12 um`) tie 
 | VCM | common-mode reference, about 1.2 V |
 | P1, P2 | CMFB phases, 3.3 V |
 
+Every node inside the OTA carries an estimated wire load of 2 to 5 fF, IB and VCM 5 fF for their ends of the lines from the bias block, and each output 10 fF for its run to the integration caps. The routes between blocks (IB1, W1P, W2P and so on) are loaded in the macro, and the benches copy those loads.
+
+The linear output range is where the open-loop gain stays above half its peak. ota_ac finds it from a DC sweep of an open-loop copy of each OTA, with the CMFB node held as in the AC run. The gain falls gently, so it is already 10 % down 0.35 V below VCM at tt.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1 output range (V) | 0.61 to 1.80 | 0.55 to 1.87 | 0.69 to 1.72 |
+| ota1, largest distance from VCM (V) | 0.58 | 0.65 | 0.51 |
+| ota2 output range (V) | 0.64 to 1.75 | 0.58 to 1.82 | 0.72 to 1.66 |
+| ota2, largest distance from VCM (V) | 0.55 | 0.62 | 0.46 |
+
+The low end is the limit at every corner. It rises at ff_hot because the NMOS cascode gate, set by a long diode, sits higher there.
+
 ## Integrator 1
 
 Integrator 1 is built around OTA1 with correlated double sampling. Its summing nodes XP and XN are the OTA inputs, and every sampling cap has its top plate on a summing node all the time. In phi1 the OTA sits in unity feedback (XP to OUTN and XN to OUTP), so every sampling cap takes its input against the OTA's own offset, and the integration caps are cut off at their output side and hold w1. In phi2 the integration caps go back onto the outputs and the OTA integrates the charge that the inputs moved.
@@ -32,15 +45,20 @@ The unit is a 16 x 16 um cap_cmim (387 fF) and every cap is a set of separate un
 
 | cap | units a side | bottom plate |
 |---|---|---|
-| input bank, XP side | 5 | VL, always |
-| input bank, XN side | 5 | VR, always |
+| input bank, XP side | 5 | VL in phi1 and phi2 (P1 and P2 gates), open in the gaps |
+| input bank, XN side | 5 | VR in phi1 and phi2, open in the gaps |
+| ballast, each bank bottom | 1 | the other plate on VSSA |
 | VBE cap, XN side | 1 | EL in phi1, VL in phi2 of a VBE cycle, EL otherwise |
 | dummy, XP side | 1 | EL, through the same switches as the VBE cap |
 | integration cap | 4 | to the opposite output in phi2 |
 
-The bank needs no switches. The summing nodes float in every gap, so what the bank delivers is set by VL and VR as they stand when P1E opens and when P2E opens, and VL and VR may settle at any time inside a phase. In a dVBE cycle the two sides together deliver 10·C·dVBE, and Δw1 = 2.5·dVBE = k1·alpha·dVBE. In a VBE cycle only the XN side gets C·VBE, which gives Δw1 = -0.25·VBE. The VBE charge comes in on one side only, so it also carries a common-mode charge of C·VBE/2. It does not build up: every phi1 resets the summing nodes to the OTA's output common mode, and in integrator_tran the input common mode moved by about 25 mV in a VBE cycle. The dummy keeps both summing nodes equally loaded.
+The steering moves VL and VR inside the non-overlap gaps, where OTA1 has no feedback. A bank wired straight to VL and VR turns each of those steps into a step on the open-loop OTA, which then runs its outputs to the rails (0.10 and 2.45 V in the first design). So each bank bottom reaches VL or VR through two transmission gates in parallel, one on P1/P1B and one on P2/P2B, and floats in both gaps. These are late-phase gates. They open a few ns after P1E or P2E has floated the summing nodes, so the bank still samples VL and VR as they stand when the early phase opens. They also close after the early switches, which only matters for the size of the kick at the start of a phase and not for the charge. VL and VR may step at any time inside a gap and must settle inside the phase.
 
-The unity-feedback switches open first (P1E), so the summing nodes float before the VBE cap's bottom-plate switch opens. The integration caps' output switches open on P2E, also before the bottom plates move. IRST closes a transmission gate across each integration cap, which clears w1 for the whole reset cycle.
+With the banks open, every cap on XP and XN floats in the gaps, so the summing nodes see almost no capacitance to ground. At the end of a VBE cycle the VBE cap's bottom sits at VL and the dummy's at EL, and their P2 switches leave unequal charge behind. Without the ballast units that stepped XP - XN by 9.5 mV at tt, and OTA1 integrated the step open loop for the whole gap (0.90 V off VCM at ss_cold in a 1 us gap, against a linear range of 0.65 V). A ballast unit on each bank bottom brings the step to 2.2 mV. It costs nothing in the transfer, because the bank bottoms are driven in both phases.
+
+In a dVBE cycle the two sides together deliver 10·C·dVBE, and Δw1 = 2.5·dVBE = k1·alpha·dVBE. In a VBE cycle only the XN side gets C·VBE, which gives Δw1 = -0.25·VBE. The VBE charge comes in on one side only, so it also carries a common-mode charge of C·VBE/2. It does not build up: every phi1 resets the summing nodes to the OTA's output common mode, and in integrator_tran the input common mode moved by about 25 mV in a VBE cycle. The dummy keeps both summing nodes equally loaded.
+
+The unity-feedback switches open first (P1E), so the summing nodes float before the bank's and the VBE cap's bottom-plate switches open. The integration caps' output switches open on P2E, also before the bottom plates move. IRST closes a transmission gate across each integration cap, which clears w1 for the whole reset cycle.
 
 | port (sc_int1) | meaning |
 |---|---|
@@ -61,46 +79,63 @@ Integrator 2 is a plain parasitic-insensitive integrator on OTA2 with an 8 x 8 u
 | cap | units a side | phase on the summing node | phase on VCM (top) | bottom plate |
 |---|---|---|---|---|
 | w1 caps | 3 | P1E | P2E | W1P or W1N in P2, VCM in P1 |
-| front-end bank | 10 | P2E | P1E | VL (XP side) or VR (XN side), always |
+| front-end bank | 10 | P2E | P1E | VL (XP side) or VR (XN side) in phi1 and phi2, open in the gaps |
 | VBE caps, XN side | 2 | P2E | P1E | as in integrator 1 |
 | dummies, XP side | 2 | P2E | P1E | EL, through the same switches as the VBE caps |
 
-The cap on W1P goes to the XN side, so a positive w1 raises w2. The ratios give k2 = 3/6, k2·b·alpha = 2·10/6 and k2·b = 2/6. W1 is sampled at the end of phi2, when P2E opens the top plates, and moves into integrator 2 in the next phi1. The one-sided VBE charge is bounded here too, because the sampling caps' tops return to VCM every cycle.
+The bank bottoms get the same pair of late-phase gates as in integrator 1. OTA2 keeps its feedback through the gaps, so no ballast is needed here. The cap on W1P goes to the XN side, so a positive w1 raises w2. The ratios give k2 = 3/6, k2·b·alpha = 2·10/6 and k2·b = 2/6. W1 is sampled at the end of phi2, when P2E opens the top plates, and moves into integrator 2 in the next phi1. The one-sided VBE charge is bounded here too, because the sampling caps' tops return to VCM every cycle.
 
 The wrapper integrator2 has the ports `VDDA VSSA VL VR EL VCM IB W1P W1N OUTP OUTN P1 P1B P1E P1EB P2 P2B P2E P2EB BSQ BSQB IRST IRSTB`. W1P and W1N are integrator 1's outputs, and OUTP and OUTN go to the comparator's INP and INN. sc_int2 has `VDDA VSSA VL VR EL VCM W1P W1N XP XN OUTP OUTN` and then the same phase, BSQ and IRST lines.
 
 ## Results
 
-Every figure is from the schematic with the bench's own 2 uA feed (an rppd from VDDA), so the currents at the extremes follow the supply rather than the PTAT core. The table is filled from the last runs of the final circuits.
+Every figure is from the schematic with the bench's own 2 uA feed (an rppd from VDDA), so the currents at the extremes follow the supply rather than the PTAT core. The table is filled from the last runs of the final circuits, with integrator_tran at a 150 ns delay slot.
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ota_ac | a_dc_db_1 | 73.6 | 73.7 | 73.5 |
 | ota_ac | a_dc_db_2 | 86.7 | 86.8 | 86.5 |
-| ota_ac | ugf_mhz_1, 1.26 pF load | 5.9 | 4.8 | 7.2 |
-| ota_ac | ugf_mhz_2, 0.73 pF load | 7.5 | 6.1 | 9.0 |
-| ota_ac | pm_deg_1 | 89.5 | 89.6 | 89.3 |
-| ota_ac | pm_deg_2 | 86.0 | 86.7 | 85.3 |
-| integrator_tran | w1_step_error_dvbe | -1.5e-4 | -3.4e-4 | 1.1e-4 |
-| integrator_tran | w1_step_error_vbe | -5.9e-4 | -5.5e-4 | -5.9e-4 |
-| integrator_tran | w2_step_error_dvbe | 7.8e-4 | 4.4e-4 | 1.2e-3 |
-| integrator_tran | w2_step_error_vbe | -2.0e-4 | -2.0e-4 | -2.6e-4 |
+| ota_ac | ugf_mhz_1, 1.26 pF load | 5.9 | 4.8 | 7.1 |
+| ota_ac | ugf_mhz_2, 0.73 pF load | 7.4 | 6.1 | 8.9 |
+| ota_ac | pm_deg_1 | 89.4 | 89.5 | 89.2 |
+| ota_ac | pm_deg_2 | 85.8 | 86.5 | 85.1 |
+| integrator_tran | w1_step_error_dvbe | -6.2e-4 | -6.0e-4 | -5.2e-4 |
+| integrator_tran | w1_step_error_vbe | -6.1e-4 | -5.8e-4 | -6.4e-4 |
+| integrator_tran | w1_alpha_error | -0.6e-5 | -2.6e-5 | 1.1e-4 |
+| integrator_tran | w2_step_error_dvbe | 1.3e-4 | -0.8e-4 | 2.5e-4 |
+| integrator_tran | w2_step_error_vbe | -2.1e-4 | -1.8e-4 | -2.6e-4 |
+| integrator_tran | ota1_excursion_v | 0.122 | 0.132 | 0.117 |
+| integrator_tran | ota2_excursion_v | 0.163 | 0.183 | 0.142 |
 | integrator_tran | ota1_current_ua | 35.5 | 27.8 | 45.0 |
 | integrator_tran | ota2_current_ua | 18.4 | 14.6 | 22.9 |
-| integrator_tran | w1_cm, w2_cm (V) | 1.221, 1.208 | 1.220, 1.210 | 1.223, 1.206 |
-| ota_loops | pm_int1_dm_deg | 97.6 | 96.9 | 98.0 |
-| ota_loops | pm_int1_cm_deg | 114.5 | 116.1 | 113.7 |
-| ota_loops | pm_int2_dm_deg | 89.3 | 89.9 | 88.8 |
+| integrator_tran | w1_cm, w2_cm (V) | 1.221, 1.208 | 1.219, 1.210 | 1.224, 1.206 |
+| ota_loops | pm_int1_dm_deg | 100.7 | 100.3 | 101.0 |
+| ota_loops | pm_int1_cm_deg | 109.4 | 111.5 | 108.1 |
+| ota_loops | pm_int2_dm_deg | 89.2 | 89.8 | 88.7 |
 | ota_loops | pm_int2_cm_deg | 83.9 | 84.4 | 83.5 |
 
-Integrator 1 has its smaller margins in phi2 and integrator 2 in phi1, at every corner. The bench prints the margin of each phase too (pm_int1_dm_phi1_deg and so on). The crossovers at tt are 2.9 to 4.5 MHz for the differential loops and 4.2 to 15 MHz for the common-mode loops.
+Integrator 1 has its smaller margins in phi2 and integrator 2 in phi1, at every corner. The bench prints the margin of each phase too (pm_int1_dm_phi1_deg and so on). The crossovers at tt are 2.8 to 4.4 MHz for the differential loops and 4.1 to 16 MHz for the common-mode loops.
 
-The step errors are the measured change of w1 or w2 over one cycle against the loop equations, as a fraction of the ideal step, for cycles 3 (dVBE) and 4 (VBE) of a bs pattern 0 1 0 1 0 after reset. Most of it is finite gain, about 1/(A·beta) plus a leak in proportion to the new output. With no input at all (VL and VR fixed, bs = 0, a hand run at tt) w1 drifts by 7e-6 V a cycle. Relative to the dVBE step, the VBE step of integrator 1 comes out 2e-4 to 7e-4 smaller, which acts like a gain error of alpha of that size, 0.5e-4 to 1.7e-4 in mu. We have not traced that part yet. Integrator 2's step errors are larger at ff_hot (1.2e-3), but they reach the decoded ratio only through the small b term of the incremental weights, which makes them worth about 1e-5 in mu.
+The step errors are the measured change of w1 or w2 over one cycle against the loop equations, as a fraction of the ideal step, for cycles 3 (dVBE) and 4 (VBE) of a bs pattern 0 1 0 1 0 after reset. w1_alpha_error compares integrator 1's dVBE step with its VBE step, so it is how far the realised alpha is off. That is the part that reaches mu, at about mu·(1 - mu) times its value. The -6e-4 that both of integrator 1's steps share is finite gain, about 1/(A·beta) with beta = 4/11 in phi2, and it scales both packets alike. Integrator 2's step errors reach the decoded ratio only through the small b term of the incremental weights.
+
+The outputs move most at the start of a phase, where the packet arrives before the OTA answers. In the gaps the summing nodes only carry the switch charge that the ballast units hold down, so OTA1 drifts slowly, and a longer gap lets it drift further. Hand runs of the same deck with a 500 ns slot (a 1 us gap) gave ota1_excursion_v of 0.131 V at ss_cold, 0.225 V at tt and 0.350 V at ff_hot, each inside that corner's range above, and step errors within 8e-5 of the 150 ns runs.
+
+The same deck at a 150 ns slot with the first circuits (banks wired to VL and VR, no wire loads in the OTAs) gave these figures, and with a 500 ns slot at ss_cold that design stopped with "timestep too small" at the start of a phi2:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota1_excursion_v | 1.28 | 1.30 | 1.27 |
+| w1_alpha_error | 3.3e-4 | 1.3e-4 | 5.2e-4 |
+| w2_step_error_dvbe | 6.3e-4 | 1.8e-4 | 9.7e-4 |
+
+The alpha error follows the summing nodes' capacitance in the gaps. With the bottom-plate gates but without the ballast units, w1_alpha_error was 2.3e-4, 1.2e-4 and 4.7e-4 at the three corners, and with two ballast units a side it was -5.3e-5 at tt and 3.1e-5 at ff_hot. We have not found the mechanism. One unit keeps it below 1.2e-4, which is under 3e-5 in mu.
+
+At reltol 1e-5 and a 0.2 us tmax, integrator_tran at tt moved every step error by less than 2e-5, so the bench's 1 us tmax resolves them. Step errors below about 2e-5 are not resolved.
 
 ## Benches
 
-ota_ac breaks each OTA's loop with large inductors at DC and drives it through large capacitors. The CMFB node is held at DC by a behavioural source through an inductor at the level the switched-capacitor network settles to, because a switched-capacitor CMFB has no DC path.
+ota_ac breaks each OTA's loop with large inductors at DC and drives it through large capacitors. The CMFB node is held at DC by a behavioural source through an inductor at the level the switched-capacitor network settles to, because a switched-capacitor CMFB has no DC path. A DC sweep of open-loop copies then gives the output range.
 
-integrator_tran runs both integrators in cascade for a reset cycle and five counted cycles, with the phase lines from pulse sources through 1 kOhm, 10 ns edges and 200 ns gaps, VL and VR from sources through 10 kOhm, and 0.3 pF of cap_cmim on each OTA2 output as the comparator.
+integrator_tran runs both integrators in cascade for a reset cycle and five counted cycles. The phase lines come from pulse sources with 5 ns edges through 1 kOhm onto 100 fF, which stands for the rest of each line. Each gap is two delay slots (the parameter `slot`, 150 ns) and every late phase follows its early one by 5 ns. VL and VR come from sources through 10 kOhm and step one slot into a gap, like the swap and the pointer, and IRST and BSQ move there too. Each OTA2 output carries 0.3 pF of cap_cmim as the comparator, and the routes between blocks get the macro's loads (50 fF on VL and VR, 20 fF on each output line). The bench prints the largest distance of any OTA output from VCM over the whole run. With a 1 us tmax it takes about 450 time points a cycle.
 
-ota_loops runs the same cascade for a reset cycle and three counted cycles, reads the charge on every integration cap and on the CMFB sense caps at the end of phi1 and of phi2, and then holds that state with bench-only branches (a DC source, a 1 GH inductor and a resistor that is 1e15 Ohm in the transient and 1 Ohm in the AC runs). For each static phase it breaks the differential loop at the OTA inputs and the common-mode loop across the CMFB resistor, and injects a voltage and then a current at each break. The loop gain comes from a unilateral model of the break. At the OTA inputs it agrees with the voltage-only estimate within 2 % in crossover and 1.2 deg in margin. Across the CMFB resistor the source also drives the resistor, so the resistor's current (read at 1 kHz, where the gates draw nothing) is taken off.
+ota_loops runs the same cascade for a reset cycle and three counted cycles, reads the charge on every integration cap and on the CMFB sense caps at the end of phi1 and of phi2, and then holds that state with bench-only branches (a DC source, an inductor and a resistor). In the transient the resistor is 1e15 Ohm and the inductor 1 H, and for the AC runs they become 1 Ohm and 1 GH. Its phase lines are those of integrator_tran. For each static phase it breaks the differential loop at the OTA inputs and the common-mode loop across the CMFB resistor, and injects a voltage and then a current at each break. The loop gain comes from a unilateral model of the break. At the OTA inputs it agrees with the voltage-only estimate within 2 % in crossover and 1.2 deg in margin. Across the CMFB resistor the source also drives the resistor, so the resistor's current (read at 1 kHz, where the gates draw nothing) is taken off.
