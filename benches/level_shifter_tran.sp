@@ -24,7 +24,7 @@ coutb outb 0 20f  ; wire estimate
 .control
 set num_threads=1
 save in out outb vdda vddd
-tran 0.5n 5u
+tran 0.5n 5u 0 5n
 
 * levels first, so that a stuck shifter reads flips = 0
 let top = v(vdda)[0]
