@@ -33,16 +33,18 @@ cbs bs_lv 0 10f
 cframe frame 0 10f
 cbsout bs_out 0 10f
 
-* The supplies start at their corner values and the bias nodes start near their operating
-* point, because a supply ramp from zero stalls with "timestep too small" once the phase
-* generator switches. ngspice names an npn13G2, but the stall follows the OTAs' switched
-* CMFB between VCM and IB. bias_startup covers the ramp itself.
-.ic v(xdut.vbp)=2.04 v(xdut.vbpc)=1.45 v(xdut.xbias.va)=0.66 v(xdut.xbias.vb)=0.66 v(xdut.vcm)=1.23 v(xdut.vl)=0.62 v(xdut.vr)=0.66
+* Every node starts at 0 V with the supplies already at their corner values, a state that holds
+* at every corner, so the bias and the common-mode loops start up inside the run.
+* bias_startup covers the supply ramps and the zero-current state.
+.ic v(vdda)={vdd} v(vddd)={vddd}
 .tran 20n {release + cycles*period} 0 1u uic
 
 .control
-save clk frame bs_out vdda#branch xdut.vl xdut.vr xdut.el xdut.p1 xdut.p1e xdut.p2 xdut.p2e xdut.strobe xdut.latch xdut.swap xdut.bsq xdut.irst xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.w1p xdut.w1n xdut.w2p xdut.w2n
+set num_threads=1
+option klu
+save clk frame bs_out vdda#branch xdut.vcm xdut.vl xdut.vr xdut.el xdut.p1 xdut.p1e xdut.p2 xdut.p2e xdut.strobe xdut.latch xdut.swap xdut.bsq xdut.irst xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.w1p xdut.w1n xdut.w2p xdut.w2n
 run
+rusage trantime
 let idd = vdda#branch
 let vl = v(xdut.vl)
 let vr = v(xdut.vr)
@@ -63,10 +65,13 @@ let s3 = v(xdut.s3)
 let s4 = v(xdut.s4)
 let s5 = v(xdut.s5)
 let s6 = v(xdut.s6)
-let w1 = v(xdut.w1p) - v(xdut.w1n)
-let w2 = v(xdut.w2p) - v(xdut.w2n)
+let vcm = v(xdut.vcm)
+let w1p = v(xdut.w1p)
+let w1n = v(xdut.w1n)
+let w2p = v(xdut.w2p)
+let w2n = v(xdut.w2n)
 set wr_vecnames
 set wr_singlescale
-wrdata conversion.dat clk frame bs_out vl vr el idd p1 p1e p2 p2e strobe latch swap bsq irst s0 s1 s2 s3 s4 s5 s6 w1 w2
+wrdata conversion.dat clk frame bs_out vl vr el idd p1 p1e p2 p2e strobe latch swap bsq irst s0 s1 s2 s3 s4 s5 s6 w1p w1n w2p w2n vcm
 .endc
 .end

@@ -34,18 +34,72 @@ xlsptr6 VDDA VDDD VSSA ptr_buf6 ptr_hv6 ptr_hvb6 level_shifter
 
 * bias and front end
 xbias VDDA VSSA vbp vbpc ib1 ib2 vcm bias
-xfe VDDA VSSA vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 vl vr el er front_end
+xfe VDDA VSSA vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 swap swapb vl vr el er front_end
 * The emitters return to VSSA by wires of their own, so no other block's current drops across them.
 rel el VSSA 0.5  ; wire estimate
 rer er VSSA 0.5  ; wire estimate
 
 * pointer steering and phases
-xsteer VDDA VSSA ptr_hv0 ptr_hv1 ptr_hv2 ptr_hv3 ptr_hv4 ptr_hv5 ptr_hv6 swap latch s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 steering
-xphase VDDA VSSA clk_hv rst_hv bs p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch swap bsq bsqb irst irstb phase_gen
+xsteer VDDA VSSA ptr_hv0 ptr_hv1 ptr_hv2 ptr_hv3 ptr_hv4 ptr_hv5 ptr_hv6 latch s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 steering
+xphase VDDA VSSA clk_hv rst_hv bs p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch swap swapb bsq bsqb irst irstb phase_gen
 
 * modulator
 xint1 VDDA VSSA vl vr el vcm ib1 w1p w1n p1 p1b p1e p1eb p2 p2b p2e p2eb bsq bsqb irst irstb integrator1
 xint2 VDDA VSSA vl vr el vcm ib2 w1p w1n w2p w2n p1 p1b p1e p1eb p2 p2b p2e p2eb bsq bsqb irst irstb integrator2
 xcomp VDDA VDDD VSSA w2p w2n strobe bs BS_LV comparator
+
+* wires between the blocks
+cwvbp vbp VSSA 50f  ; wire estimate
+cwvbpc vbpc VSSA 50f  ; wire estimate
+cwib1 ib1 VSSA 20f  ; wire estimate
+cwib2 ib2 VSSA 20f  ; wire estimate
+cwvl vl VSSA 50f  ; wire estimate, front end to both banks
+cwvr vr VSSA 50f  ; wire estimate
+cwel el VSSA 30f  ; wire estimate
+cwclk clk_hv VSSA 20f  ; wire estimate
+cwrst rst_hv VSSA 20f  ; wire estimate
+cwptr0 ptr_hv0 VSSA 20f  ; wire estimate
+cwptr1 ptr_hv1 VSSA 20f  ; wire estimate
+cwptr2 ptr_hv2 VSSA 20f  ; wire estimate
+cwptr3 ptr_hv3 VSSA 20f  ; wire estimate
+cwptr4 ptr_hv4 VSSA 20f  ; wire estimate
+cwptr5 ptr_hv5 VSSA 20f  ; wire estimate
+cwptr6 ptr_hv6 VSSA 20f  ; wire estimate
+cws0 s0 VSSA 20f  ; wire estimate
+cws1 s1 VSSA 20f  ; wire estimate
+cws2 s2 VSSA 20f  ; wire estimate
+cws3 s3 VSSA 20f  ; wire estimate
+cws4 s4 VSSA 20f  ; wire estimate
+cws5 s5 VSSA 20f  ; wire estimate
+cws6 s6 VSSA 20f  ; wire estimate
+cwsb0 sb0 VSSA 20f  ; wire estimate
+cwsb1 sb1 VSSA 20f  ; wire estimate
+cwsb2 sb2 VSSA 20f  ; wire estimate
+cwsb3 sb3 VSSA 20f  ; wire estimate
+cwsb4 sb4 VSSA 20f  ; wire estimate
+cwsb5 sb5 VSSA 20f  ; wire estimate
+cwsb6 sb6 VSSA 20f  ; wire estimate
+* the phase lines run along both integrators and the OTAs' CMFB
+cwp1 p1 VSSA 100f  ; wire estimate
+cwp1b p1b VSSA 100f  ; wire estimate
+cwp1e p1e VSSA 100f  ; wire estimate
+cwp1eb p1eb VSSA 100f  ; wire estimate
+cwp2 p2 VSSA 100f  ; wire estimate
+cwp2b p2b VSSA 100f  ; wire estimate
+cwp2e p2e VSSA 100f  ; wire estimate
+cwp2eb p2eb VSSA 100f  ; wire estimate
+cwstrobe strobe VSSA 30f  ; wire estimate
+cwlatch latch VSSA 50f  ; wire estimate
+cwswap swap VSSA 50f  ; wire estimate
+cwswapb swapb VSSA 50f  ; wire estimate
+cwbsq bsq VSSA 50f  ; wire estimate
+cwbsqb bsqb VSSA 50f  ; wire estimate
+cwirst irst VSSA 50f  ; wire estimate
+cwirstb irstb VSSA 50f  ; wire estimate
+cwbs bs VSSA 10f  ; wire estimate
+cww1p w1p VSSA 20f  ; wire estimate
+cww1n w1n VSSA 20f  ; wire estimate
+cww2p w2p VSSA 20f  ; wire estimate
+cww2n w2n VSSA 20f  ; wire estimate
 
 .ends tobel_therm

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from tobel import conversion_post, decode, waveform
+from tobel.spiceout import SpiceOutputError
 
 PERIOD, STEP, VDD, VDDD = 125e-6, 100e-9, 3.3, 1.2
 VBE, DVBE = 0.700, 0.046
@@ -95,6 +96,62 @@ def test_no_frame_fails(bits):
     data["frame"][:] = 0
     with pytest.raises(waveform.WaveformError):
         conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)
+
+
+def test_excursion_from_vcm(bits):
+    data = synthetic(bits)
+    data["vcm"][:] = 1.2
+    for name in conversion_post.OUTPUTS:
+        data[name][:] = 1.2
+    data["w1p"][(data["time"] > 400e-6) & (data["time"] < 401e-6)] = 1.2 + 0.35
+    data["w2n"][(data["time"] > 800e-6) & (data["time"] < 801e-6)] = 1.2 - 0.5
+    found = conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)
+    assert found["ota_excursion_v"] == pytest.approx(0.5)
+
+
+def test_excursion_before_the_conversion_is_left_out(bits):
+    data = synthetic(bits)
+    data["w1p"][data["time"] < 50e-6] = 3.0
+    assert conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)["ota_excursion_v"] == 0
+
+
+def test_cost_counts_points_of_the_counted_cycles(bits):
+    data = synthetic(bits)
+    found = conversion_post.cost(data, VDDD, seconds=10.0, cycles=COUNTED)
+    assert found["points_per_cycle"] == pytest.approx(PERIOD / STEP, abs=1)
+    simulated = (data["time"][-1] - data["time"][0]) / PERIOD
+    assert found["cpu_s_per_cycle"] == pytest.approx(10.0 / simulated, rel=1e-3)
+
+
+def test_counted_cycles(bits):
+    assert conversion_post.counted_cycles(synthetic(bits), VDDD) == COUNTED
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "Transient analysis time = 12.5\nTransient analysis time = 13.0\n",
+    "Transient analysis time = abc\n",
+    "Transient analysis time = 0\n",
+])
+def test_bad_analysis_time_fails(log):
+    with pytest.raises((SpiceOutputError, ValueError)):
+        conversion_post.analysis_seconds(log)
+
+
+def test_analysis_time_read():
+    assert conversion_post.analysis_seconds("No. of Data Rows : 5\nTransient analysis time = 534.814\n\n") == 534.814
+
+
+def test_missing_log_fails(tmp_path, monkeypatch, capsys, bits):
+    data = synthetic(bits)
+    names = conversion_post.COLUMNS
+    rows = ["  ".join(names)] + ["  ".join(f"{data[name][k]:.9e}" for name in names) for k in range(data["time"].size)]
+    (tmp_path / "conversion.dat").write_text("\n".join(rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
+    assert conversion_post.main() == 1
+    assert "run.log" in capsys.readouterr().err
 
 
 def test_garbled_output_fails(tmp_path, monkeypatch, capsys):

@@ -1,6 +1,7 @@
 """Figures of the whole-circuit conversion, from the waveforms that benches/conversion.sp writes."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -13,7 +14,9 @@ from .worst import worst
 CYCLES = 128
 PHASES = ("p1", "p1e", "p2", "p2e")
 CONTROLS = ("strobe", "latch", "swap", "bsq", "irst") + tuple(f"s{k}" for k in range(7))
-COLUMNS = ("time", "clk", "frame", "bs_out", "vl", "vr", "el", "idd") + PHASES + CONTROLS
+OUTPUTS = ("w1p", "w1n", "w2p", "w2n")
+COLUMNS = ("time", "clk", "frame", "bs_out", "vl", "vr", "el", "idd", "vcm") + PHASES + CONTROLS + OUTPUTS
+ANALYSIS_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def first_counted_edge(time, clk, frame, vddd):
@@ -77,6 +80,38 @@ def min_gap(data, vdd, start, end):
     return worst(dict(enumerate(margins)), smallest=True)[1]
 
 
+def excursion(data, start, end):
+    """Largest distance, in volts, of any OTA output from VCM between start and end."""
+    window = (data["time"] >= start) & (data["time"] <= end)
+    return max(float(np.max(np.abs(data[name][window] - data["vcm"][window]))) for name in OUTPUTS)
+
+
+def analysis_seconds(log):
+    """CPU seconds of the transient, from the line that the deck's 'rusage trantime' writes."""
+    found = ANALYSIS_TIME.findall(log)
+    if len(found) != 1:
+        raise SpiceOutputError(f"the log holds {len(found)} 'Transient analysis time' lines, not one")
+    seconds = float(found[0])
+    if not seconds > 0:
+        raise SpiceOutputError(f"transient analysis time {found[0]} is no positive number")
+    return seconds
+
+
+def cost(data, vddd, seconds, cycles):
+    """Accepted time points a counted cycle, and CPU seconds a simulated clock cycle."""
+    time = data["time"]
+    _, starts, ends = bits_and_windows(data, vddd, cycles)
+    period = (ends[-1] - starts[0]) / cycles
+    points = np.count_nonzero((time > starts[0]) & (time <= ends[-1]))
+    return {"points_per_cycle": points / cycles, "cpu_s_per_cycle": seconds * period / (time[-1] - time[0])}
+
+
+def counted_cycles(data, vddd):
+    """Counted cycles that a run holds after its first frame."""
+    edges, first = first_counted_edge(data["time"], data["clk"], data["frame"], vddd)
+    return edges.size - first
+
+
 def figures(data, vdd, vddd, cycles=CYCLES):
     bits, starts, ends = bits_and_windows(data, vddd, cycles)
     vbe, dvbe = references(data, vdd, bits, starts, ends)
@@ -94,6 +129,7 @@ def figures(data, vdd, vddd, cycles=CYCLES):
         "ones": int(bits.sum()),
         "supply_current_ua": current * 1e6,
         "min_gap_ns": min_gap(data, vdd, starts[0], ends[-1]) * 1e9,
+        "ota_excursion_v": excursion(data, starts[0], ends[-1]),
     }
 
 
@@ -102,7 +138,19 @@ def main():
     try:
         vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
         data = read_wrdata(folder / "conversion.dat", COLUMNS)
-        found = figures(data, vdd, vddd)
+        log = folder / "run.log"
+        if not log.is_file():
+            raise SpiceOutputError(f"{log}: no such file")
+        seconds = analysis_seconds(log.read_text(errors="replace"))
+        if "SIGNOFF_CYCLES" in os.environ:
+            # A shorter run asked for while designing: cost and swing only, no 128-cycle figures.
+            cycles = min(CYCLES, counted_cycles(data, vddd))
+            _, starts, ends = bits_and_windows(data, vddd, cycles)
+            found = {"counted_cycles": cycles} | cost(data, vddd, seconds, cycles)
+            found["ota_excursion_v"] = excursion(data, starts[0], ends[-1])
+            print(f"note: a run of {cycles} counted cycles gives no 128-cycle figures", file=sys.stderr)
+        else:
+            found = figures(data, vdd, vddd) | cost(data, vddd, seconds, CYCLES)
     except (KeyError, ValueError, SpiceOutputError) as error:
         print(f"error: conversion figures: {error}", file=sys.stderr)
         return 1
