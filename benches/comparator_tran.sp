@@ -8,6 +8,7 @@ vddd vddd 0 {vddd}
 * strobe at 8 kHz, high for the phi1 half
 vstb stb 0 pulse(0 {vdd} 20u 5n 5n 62.5u 125u)
 rstb stb strobe 500
+cstrobe strobe 0 30f  ; route from the phase generator, as in the macro
 
 * differential input, changed while the comparator resets, per strobe:
 * +1m -1m +50m -1m +1m -50m +1m -1m
@@ -68,7 +69,9 @@ end
 let offset_mv = ($low + $high)/2*1e3
 set offset_mv = "$&offset_mv"
 
-alter vofs dc = 0
+* The pattern is centred on that threshold, so a mismatch sample tests resolution and not offset.
+let centre = offset_mv*1e-3
+alter vofs dc = $&centre
 tran 2n 1010u 0 20n
 
 * expected bit for each strobe, sampled 2 us after it
@@ -103,12 +106,13 @@ while k lt 8
 end
 
 * decision time on the 1 mV strobes where BS changes
+* Each edge is counted from its own strobe, because the SR latch starts from an arbitrary state.
 let m_d1 = 1e30
 let m_d2 = 1e30
 let m_d3 = 1e30
-meas tran m_d1 trig v(strobe) val=$&vhalf rise=2 targ v(bs) val=$&vhalf fall=1
-meas tran m_d2 trig v(strobe) val=$&vhalf rise=5 targ v(bs) val=$&vhalf rise=3
-meas tran m_d3 trig v(strobe) val=$&vhalf rise=8 targ v(bs) val=$&vhalf fall=4
+meas tran m_d1 trig v(strobe) val=$&vhalf rise=2 targ v(bs) val=$&vhalf fall=1 td=145u
+meas tran m_d2 trig v(strobe) val=$&vhalf rise=5 targ v(bs) val=$&vhalf rise=1 td=520u
+meas tran m_d3 trig v(strobe) val=$&vhalf rise=8 targ v(bs) val=$&vhalf fall=1 td=895u
 if m_d1 eq 1e30 or m_d2 eq 1e30 or m_d3 eq 1e30
   set failed = 1
 end

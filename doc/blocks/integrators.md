@@ -11,7 +11,7 @@ Both OTAs are the same fully differential folded cascode with a PMOS input pair,
 
 The currents in the last column are from integrator_tran at tt and include nothing from IB, which the bias block supplies.
 
-Integrator 2 does not cancel its offset, so ota2 is drawn for matching rather than for speed: the input pair is `w=40u l=2u`, the sinks `w=21u l=6u` and the loads `w=6u l=4u`. The sinks set most of the offset, because they carry more current than the input devices. With the first sizes (`w=20u l=2u`, `w=7u l=2u`, `w=3u l=2u`) the offset was 4.7 mV (sigma over 16 seeds at tt, hand runs of the ota_ac deck with the kit's mismatch models), and now it is 1.3 mV, which costs about 2.3e-4 in mu at 128 cycles. ota1 keeps a small pair (`w=10u l=1u`, 3.6 mV sigma), because correlated double sampling removes its offset.
+Integrator 2 does not cancel its offset, so ota2 is drawn for matching rather than for speed: the input pair is `w=40u l=2u`, the sinks `w=21u l=6u` and the loads `w=6u l=4u`. The sinks set most of the offset, because they carry more current than the input devices. With the first sizes (`w=20u l=2u`, `w=7u l=2u`, `w=3u l=2u`) the offset was 4.7 mV (sigma over 16 seeds at tt, hand runs of the ota_ac deck with the kit's mismatch models). ota_ac now prints it as ota2_offset_mv, and over 20 seeds at tt it has a sigma of 1.27 mV, a mean of -0.08 mV and a worst seed of 2.92 mV (seed 11). At about 0.18 of the offset in mu at 128 cycles, that is 2.3e-4 for one sigma and 5.3e-4 for the worst seed. ota1 keeps a small pair (`w=10u l=1u`, 3.6 mV sigma), because correlated double sampling removes its offset.
 
 The CMFB is the usual switched-capacitor one. Two sense caps (`12 x 12 um`) tie the outputs to vctl, which drives the sink gates through a small rppd. Two caps of the same size take VCM - V(IB) in phi2 and are laid across the sense caps in phi1, so vctl settles at V(IB) plus the output common-mode error. The switches are single hv NMOS devices, since every node they touch sits between 0.8 and 1.4 V. The rppd between vctl and the sink gates is there for the loop bench, which breaks the common-mode loop across it (about 0.6 kOhm against 0.2 pF of gate, so it adds nothing below a GHz).
 
@@ -128,13 +128,33 @@ The same deck at a 150 ns slot with the first circuits (banks wired to VL and VR
 | w1_alpha_error | 3.3e-4 | 1.3e-4 | 5.2e-4 |
 | w2_step_error_dvbe | 6.3e-4 | 1.8e-4 | 9.7e-4 |
 
-The alpha error follows the summing nodes' capacitance in the gaps. With the bottom-plate gates but without the ballast units, w1_alpha_error was 2.3e-4, 1.2e-4 and 4.7e-4 at the three corners, and with two ballast units a side it was -5.3e-5 at tt and 3.1e-5 at ff_hot. We have not found the mechanism. One unit keeps it below 1.2e-4, which is under 3e-5 in mu.
+The alpha error follows the summing nodes' capacitance in the gaps. With the bottom-plate gates but without the ballast units, w1_alpha_error was 2.3e-4, 1.2e-4 and 4.7e-4 at the three corners, and with two ballast units a side it was -5.3e-5 at tt and 3.1e-5 at ff_hot. We have not found the mechanism. One unit keeps it below 1.2e-4 at the locked corners and below 1.8e-4 at the crossed ones, which is under 5e-5 in mu.
+
+The same benches at the six crossed corners of benches/crossed_corners.toml give the figures below. Every block works there, and the smallest margin is still int2_cm at 83.5 deg. The largest alpha error is at ff_lv_cold, where integrator 1's two steps differ by 1.8e-4.
+
+| bench | figure | sf_hv_cold | fs_lv_hot | ss_hv_hot | ff_lv_cold | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|---|---|
+| ota_ac | a_dc_db_1 | 73.7 | 73.5 | 73.7 | 73.5 | 73.6 | 73.7 |
+| ota_ac | a_dc_db_2 | 86.9 | 86.5 | 86.7 | 86.7 | 86.7 | 86.7 |
+| ota_ac | ota1_linear_v | 0.58 | 0.59 | 0.54 | 0.62 | 0.61 | 0.55 |
+| ota_ac | ota2_linear_v | 0.55 | 0.54 | 0.51 | 0.58 | 0.58 | 0.51 |
+| integrator_tran | w1_step_error_dvbe | -5.1e-4 | -7.3e-4 | -4.8e-4 | -9.5e-4 | -6.6e-4 | -5.0e-4 |
+| integrator_tran | w1_step_error_vbe | -5.9e-4 | -6.7e-4 | -5.6e-4 | -7.8e-4 | -6.1e-4 | -5.9e-4 |
+| integrator_tran | w1_alpha_error | 7.3e-5 | -6.4e-5 | 7.4e-5 | -1.8e-4 | -4.8e-5 | 9.6e-5 |
+| integrator_tran | w2_step_error_dvbe | 2.7e-4 | -1.2e-4 | 2.4e-4 | -3.0e-4 | -0.8e-4 | 2.1e-4 |
+| integrator_tran | w2_step_error_vbe | -1.9e-4 | -2.1e-4 | -1.7e-4 | -3.0e-4 | -2.1e-4 | -2.2e-4 |
+| integrator_tran | ota1_excursion_v | 0.142 | 0.140 | 0.129 | 0.131 | 0.128 | 0.140 |
+| integrator_tran | ota2_excursion_v | 0.202 | 0.158 | 0.180 | 0.140 | 0.198 | 0.159 |
+| ota_loops | pm_int1_dm_deg | 101.0 | 100.3 | 100.7 | 100.6 | 100.7 | 100.7 |
+| ota_loops | pm_int1_cm_deg | 107.7 | 111.7 | 110.4 | 108.1 | 110.8 | 108.7 |
+| ota_loops | pm_int2_dm_deg | 88.9 | 89.6 | 89.5 | 88.8 | 89.3 | 89.2 |
+| ota_loops | pm_int2_cm_deg | 83.8 | 84.1 | 84.3 | 83.5 | 83.7 | 84.1 |
 
 At reltol 1e-5 and a 0.2 us tmax, integrator_tran at tt moved every step error by less than 2e-5, so the bench's 1 us tmax resolves them. Step errors below about 2e-5 are not resolved.
 
 ## Benches
 
-ota_ac breaks each OTA's loop with large inductors at DC and drives it through large capacitors. The CMFB node is held at DC by a behavioural source through an inductor at the level the switched-capacitor network settles to, because a switched-capacitor CMFB has no DC path. A DC sweep of open-loop copies then gives the output range.
+ota_ac breaks each OTA's loop with large inductors at DC and drives it through large capacitors. The CMFB node is held at DC by a behavioural source through an inductor at the level the switched-capacitor network settles to, because a switched-capacitor CMFB has no DC path. A DC sweep of open-loop copies then gives the output range. The inductors also hold each OTA in unity feedback at DC, so OTA2's differential output at the operating point, times 1 + 1/A, is its input-referred offset (ota2_offset_mv, positive when OUTP sits high). The sweep spans only 3 mV either side of zero, so in a mismatch run the open-loop copies' own offsets push the curve out of it and the range figures mean nothing there. Read the range from the corner runs.
 
 integrator_tran runs both integrators in cascade for a reset cycle and five counted cycles. The phase lines come from pulse sources with 5 ns edges through 1 kOhm onto 100 fF, which stands for the rest of each line. Each gap is two delay slots (the parameter `slot`, 150 ns) and every late phase follows its early one by 5 ns. VL and VR come from sources through 10 kOhm and step one slot into a gap, like the swap and the pointer, and IRST and BSQ move there too. Each OTA2 output carries 0.3 pF of cap_cmim as the comparator, and the routes between blocks get the macro's loads (50 fF on VL and VR, 20 fF on each output line). The bench prints the largest distance of any OTA output from VCM over the whole run. With a 1 us tmax it takes about 450 time points a cycle.
 
