@@ -7,6 +7,7 @@ CYCLES   ?= 8
 PYTHON   ?= python3
 IVERILOG ?= iverilog -g2012
 RTL      := rtl/tobel_therm_ctrl.sv
+SIM_RUNS := build/signoff/tobel_therm.sim.conversion/spec/conversion
 
 # the benches of a configuration, by name
 bench_names = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(1)', 'rb'))['bench']))")
@@ -43,26 +44,26 @@ $(filter-out logic_bench,$(BENCHES)): build
 convert: build
 	signoff sim $(CONFIG) conversion --corner tt
 
-# cost of the conversion while designing: time points and CPU seconds a cycle over a few cycles
+# Cost of the conversion while designing, in time points and CPU seconds a cycle over a few
+# cycles. A short run gives no 128-cycle figures, so signoff reports those rows unmeasured and
+# exits non-zero, and the run counts when its post printed the cost.
 convert_short: build
-	signoff sim $(CONFIG) conversion --corner $(CORNER) --at cycles=$(CYCLES)
+	signoff sim $(CONFIG) conversion --corner $(CORNER) --at cycles=$(CYCLES) || grep -q '^cpu_s_per_cycle' $(SIM_RUNS)/$(CORNER)_*/post.log
 
-# A looser tolerance counts only where the same deck at the configuration's reltol gives the
-# same bits and w1, w2 within microvolts over at least 16 counted cycles at tt.
+# A looser tolerance counts only where the same deck at reltol 1e-4 gives the same bits and
+# w1, w2 within microvolts over at least 16 counted cycles at tt.
 LOOSE      ?= 2e-4
 TOLERANCE  := build/tolerance
-SHORT_RUN   = build/signoff/tobel_therm.sim.conversion/spec/conversion/tt_cycles_$(CYCLES).0
 
 tolerance_check: CYCLES = 20
 tolerance_check: build
-	signoff sim $(CONFIG) conversion --corner tt --at cycles=$(CYCLES)
 	rm -rf $(TOLERANCE) && mkdir -p $(TOLERANCE)
-	cp -r $(SHORT_RUN) $(TOLERANCE)/tight && cp -r $(SHORT_RUN) $(TOLERANCE)/loose
-	sed -i '/^\.option/s/reltol=[0-9.e+-]*/reltol=$(LOOSE)/' $(TOLERANCE)/loose/run.sp
-	grep -q '^\.option.*reltol=$(LOOSE)' $(TOLERANCE)/loose/run.sp
-	rm -f $(TOLERANCE)/loose/conversion.dat $(TOLERANCE)/loose/run.log $(TOLERANCE)/loose/post.log
-	cd $(TOLERANCE)/loose && ngspice -b run.sp > run.log 2>&1
-	$(PYTHON) -m tobel.tolerance $(TOLERANCE)/tight $(TOLERANCE)/loose
+	for reltol in 1e-4 $(LOOSE); do \
+	  signoff sim $(CONFIG) conversion --corner tt --at cycles=$(CYCLES) --at reltol_tran=$$reltol; \
+	  run=$$(ls -d $(SIM_RUNS)/tt_*); \
+	  grep -q '^cpu_s_per_cycle' $$run/post.log && cp -r $$run $(TOLERANCE)/$$reltol || exit 1; \
+	done
+	$(PYTHON) -m tobel.tolerance $(TOLERANCE)/1e-4 $(TOLERANCE)/$(LOOSE)
 
 # the block benches at the corners that the locked ones do not cross, outside CI
 CROSSED := benches/crossed_corners.toml

@@ -4,6 +4,11 @@ Tobel-Therm conversion: whole circuit and control logic, the first 128 counted c
 .param vdd=3.3 vddd=1.2
 .param period=125u release=200u cycles=134
 
+* reltol 2e-4 gave the same bits as 1e-4, and w1 and w2 within microvolts, over 19 counted
+* cycles at tt (make tolerance_check, which runs the deck at both values)
+.param reltol_tran=2e-4
+.csparam reltol_tran={reltol_tran}
+
 * supplies through their source impedance, with the SoC's decoupling
 vdda vdda_in 0 {vdd}
 rdda vdda_in vdda 2
@@ -41,7 +46,8 @@ cbsout bs_out 0 10f
 
 .control
 set num_threads=1
-option klu
+set reltol_tran = "$&reltol_tran"
+option reltol=$reltol_tran klu
 save clk frame bs_out vdda#branch xdut.vcm xdut.vl xdut.vr xdut.el xdut.p1 xdut.p1e xdut.p2 xdut.p2e xdut.strobe xdut.latch xdut.swap xdut.bsq xdut.irst xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.w1p xdut.w1n xdut.w2p xdut.w2n
 run
 rusage trantime

@@ -59,8 +59,8 @@ Where the covering run is not built yet, the row says so, and the item stands in
        line.
      - medium
      - The shifters are sized for that case.
-     - A configuration of the level shifter's own at that case. It comes with the
-       corner work and is pending.
+     - ``signoff/level_shifter.toml``, at sf, 3.6 V, a 1.08 V input and 0 C: the
+       shifter must flip both ways, each within 20 ns.
    * - R6
      - rst_n was released asynchronously, so the integrators and the cycle counter
        could leave reset one cycle apart (6e-3 to 9e-3 in mu).
@@ -99,3 +99,66 @@ Where the covering run is not built yet, the row says so, and the item stands in
        frame marks the first counted cycle.
      - ``logic_bench`` checks two conversions back to back without rst_n, and the
        planted fault ``logic_no_clear_between_conversions`` must fail it.
+
+Review of the first whole circuit
+---------------------------------
+
+The first transistor-level circuit was read as a whole (netlists, benches, pending
+list, design notes), one block bench was run again with its waveforms, and the
+whole-circuit transient was taken apart for its cost and its stalls with reduced
+decks. Each case below was shown by such a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The input banks were wired straight to VL and VR, and the swap and pointer
+       moved inside the gaps, where neither OTA has feedback. ``integrator_tran``
+       at tt drove OTA1's outputs to 0.100 and 2.45 V in every gap with a step.
+     - high
+     - Each bank reaches VL or VR through a P1 and a P2 transmission gate in
+       parallel, so it is open in both gaps, and a ballast cap_cmim on each bank
+       bottom of integrator 1 keeps the summing nodes still in the gaps.
+     - ``conversion`` prints ``ota_excursion_v``, the largest distance of any OTA
+       output from VCM over the counted cycles, held by the project row
+       ``ota_excursion`` to 0.45 V, below the smallest linear range of the OTAs
+       at the locked corners (0.46 V, OTA2 at ff_hot, from ``ota_ac``).
+       ``integrator_tran`` prints the step errors and the excursions.
+   * - R11
+     - ``bias_startup`` passed with the start-up branch disabled, because the
+       10 us ramp pulls the core out of its zero state by itself.
+     - high
+     - The bench also ramps in 1 ms and starts from the zero-current state at
+       full supply, and prints the worst settling time.
+     - The planted fault ``startup_gates_on_vssa`` must fail ``bias_startup``.
+   * - R12
+     - ``conversion`` started every corner from tt's initial conditions, and the
+       initial condition on VCM did not hold behind its cap_cmim.
+     - medium
+     - Every node starts at 0 V with the supplies at their corner values, so
+       the bias and the common-mode loops start inside the run at each corner.
+     - The conversion rows at every corner.
+   * - R13
+     - The whole-circuit conversion cost 112 s a cycle at tt, about 4 h a
+       corner, and stalled at any looser tolerance.
+     - high
+     - Six event clusters a cycle instead of 14 (a two-slot phase generator, a
+       crossbar swap and static pointer latches), 130 fewer MOS, wire loads
+       between and inside the blocks, a tmax and KLU. A looser tolerance counts
+       only after ``make tolerance_check`` shows it equal to reltol 1e-4.
+     - ``conversion`` prints ``points_per_cycle`` and ``cpu_s_per_cycle``; the
+       project row ``conversion_points`` holds the first, and the bench's
+       ``minutes`` bounds the run at every corner.
+   * - R14
+     - ``integrator_tran`` and ``ota_loops`` had no tmax and stepped at 20 ns,
+       6,450 points a cycle.
+     - low
+     - Every long transient has a tmax.
+     - Bench times in the README.
+

@@ -9,6 +9,17 @@ Each design failure met so far, with its cause and its fix. Figures name the ben
 - In an ngspice .control block `>` in a `let` is taken as output redirection, so comparisons must use `gt` and `lt`. `&` is a logical AND and does not join vectors.
 - signoff reads both the `meas` line and the `echo` line when they share a name, so the raw measures are named `m_...` and only the scaled figure carries the row's name.
 - A failed operating point leaves the comparator's SR latch metastable at time zero. The first strobe sets it, and the bench ignores the bit before it.
+- The first version of the new bias_startup held only VBP and VBPC at VDDA for its zero-current case. With the start-up branch disabled the core still started within 7 us of the release at ff_hot, because the op-amp's first stage had come up at a level that turned its output device on. The hold now also keeps the op-amp's output device off, so the case is the real zero-current state, and the disabled branch then leaves the core off for the whole 1.2 ms run at every corner.
+- Three copies of `signoff sim` of one bench at three corners, started together, share one run folder and empty it for each other. Corners of one bench are run one after the other.
+
+### Phase generator, second design
+
+- The new bit copy would not store a 1. Its NMOS-only pass lifted the storage node only to about 1.5 V while its gate was still rising, and the keeper won. The first inverter now has a low threshold (0.5/1.5 um), the keeper is 10 um long and the delay inverter falls more slowly, so a 1 is written 4 to 7 ns after the window opens.
+- With equal drivers the early pair of a phase led the late pair by only 0.9 ns. The first late driver is now a third of a line driver, which gives 1.9 to 2.7 ns.
+- The slots of the two gaps were unequal (200 and 176 ns at tt) until the ramp PMOS was widened to 1.05 um.
+- Dropping the second slot's reader saves two MOS but gave phase edges that closed partly on for 42 to 53 ns, so the reader stays.
+- Averaging 0/1 marks in phase_gen_tran gave 0.9999 crossings and 93 false errors at sf, 3.6 V. The marks are now rounded.
+- Hand runs copied from signoff's decks kept the source corner's supply, because the deck repeats `.param vdd` after `.endc`. Those results were discarded and the runs repeated.
 
 ## Front end, level shifter and steering
 
@@ -18,6 +29,10 @@ Each design failure met so far, with its cause and its fix. Figures name the ben
 - In an ngspice control block, `<` and `>` inside `let` are taken as redirection, which made the first `flips` expression write a file named `0.1` and leave `flips` undefined. The benches use `lt` and `gt`.
 - Vectors made with `let` belong to the plot that was current, so they vanish after the next `dc` or `op`. The sweep and `dem` decks refer to earlier results by plot name (`{$one}.v(vl)`, `{$table}.vbe`).
 - A shifter that never flips would leave the delay measures undefined. `level_shifter_tran` prints `flips` first from fixed-time levels and measures the delays only when it flipped.
+- The crossbar was first drawn with transmission gates, to cancel feedthrough. The dip of the rising node at a swap was 22.0 mV with the PMOS halves and 22.4 mV without, so they were removed. The bus selectors are single NMOS for the same reason: a PMOS with its body at VDDA never conducts at VBE.
+- Wire loads of the S, SB, PTR, LATCH and SWAP lines were first put inside front_end and steering as well as in the top level, which counted them twice. They now sit only in the top level and in the block benches.
+- In an ngspice `foreach`, `$k.nsg13_hv_pmos` is read as one variable name and `$name[vds]` as a list element. The front_end_sweep deck builds such names in variables first.
+- Hand runs of the front end stopped with "Unknown model type psp103va" until the kit's `.spiceinit` was copied beside the deck and PDK was set to ihp-sg13g2.
 
 ## Integrators
 
@@ -27,6 +42,12 @@ Each design failure met so far, with its cause and its fix. Figures name the ben
 - With the dummy VBE cap hardwired to EL, w1 drifted by 2.5e-5 V a cycle with no input, because only the XN side carried the VBE switches and their charge. The dummy now has the same switches (always to EL), which brought the drift down to 7e-6 V a cycle. Integrator 2's dummies got the same switches.
 - ota2 first had 4.7 mV of offset (sigma), mostly from its NMOS sinks, which would cost about 8.6e-4 in mu. Larger sinks, loads and input pair brought it to 1.3 mV and raised its gain from 76.5 to 86.7 dB.
 - In the ngspice control language, vectors made in the transient plot are lost once the AC runs open their own plots. The settled values are copied into variables with `set` before the AC runs.
+- With the banks switched at their bottom plates, the summing nodes of integrator 1 had almost no capacitance to ground in the gaps. After a VBE cycle the VBE cap and its dummy switch from different voltages, which stepped XP - XN by 9.5 mV, and OTA1 integrated that with no feedback: at ss_cold with a 1 us gap its output reached 0.90 V from VCM, beyond its 0.65 V linear range, and the realised alpha was off by 1.2e-4 to 4.7e-4. One 16 x 16 um cap_cmim from each bank bottom plate to VSSA (the ballast) brings the step to 2.2 mV and the alpha error under 1.1e-4. It adds nothing to the charge transfer, because the bank bottoms are driven in both phases.
+- ota_loops stopped with "timestep too small" at a late-phase edge once it had a 1 us tmax. The 1 GH freeze inductors were in the circuit during the transient. They are now 1 H in the transient and altered to 1 GH before the AC runs, and the margins then agree with a run at 0.2 us tmax within 0.001 deg.
+- ota_loops printed believable margins from a stalled transient, because a failed `meas` keeps its old value. Every measure of the four integrator benches now starts from a marker value, and a bench prints `measure_failed` and no figures if any measure did not run.
+- comparator_tran could not run under mismatch. Its delay measures counted BS edges from time zero, and the SR latch starts from an arbitrary state, so in half the seeds the count slipped. Its ±1 mV pattern was centred on zero while the offset sigma is about 9 mV, so BS often never toggled. Each edge is now counted from its own strobe, and the pattern is centred on the threshold that a bisection finds.
+- One mismatch sample of comparator_tran stopped with "timestep too small" at a strobe edge, erratically (inputs just beside it ran). The bench's STROBE had none of the 30 fF that the macro puts on it. With that load, twelve probe inputs around the threshold and all 20 seeds ran. As the tool notes say of such stalls, this moves the stall rather than proving it gone, so the bench prints `measure_failed` if a measure does not run.
+- Moving the old design's VL and VR steps from the gaps to 1 us into the phase changed its step errors by less than 1e-5 (integrator_tran by hand at tt). The steps in the gaps cost the rail excursion and a stall at a 500 ns slot, not the step errors. Integrator 1's step error of about -6e-4 on both packets is finite gain, 1/(A*beta) with beta = 4/11, which scales both packets alike and cancels in mu.
 ## Refit of alpha and of the reading
 
 The reference design (Design of a High Precision Temperature Sensor, sections 2.1 and 5.2) uses p = 6 and α = 12 on a substrate PNP, with A ≈ 665.33 and B ≈ −277.77. We keep p = 6. The front_end_sweep bench at tt (pointer at source 0, fed by the real bias) gives VBE of QL at one unit falling from 0.6507 V at 0 °C to 0.5599 V at 60 °C and ΔVBE rising from 42.98 mV to 52.95 mV. `python3 -m tobel.fit` on that run fits the straight line T = A·μ + B over 0 to 60 °C for each α:
@@ -74,3 +95,42 @@ The next attempt has to find the cause of that stall at ordinary tolerances (the
 ### Start-up branch not exercised by bias_startup
 
 With the start-up devices' gates tied to VSSA in a copy of ptat_core, bias_startup gave the same 13.8 to 14.6 us at all three corners, because the 10 us supply ramp pulls the core out of its zero state by itself. The row therefore does not show that the start-up branch works. A hand run of the bias from a forced-off state at ss_cold shows it (23 us with the branch, 212 us through leakage without it), but no row holds that yet. This is why the planted circuit fault is aimed at the bias loop's phase margin and not at the start-up branch.
+
+## Crossed corners
+
+The locked corners pair slow with cold and fast with hot. `benches/crossed_corners.toml` holds six more that the specification's ranges allow, and `make crossed_corners` runs every block bench there with `signoff sim`, outside CI: sf at 3.6 V and 0 C (the level shifters' worst case), fs at 3.0 V and 60 C, ss at 3.6 V and 60 C, ff at 3.0 V and 0 C, and ss and ff with the passives of the opposite corner (ss_cold_bcs, ff_hot_wcs). Each bench was run once at each of them on the design of this section, one run at a time.
+
+| block | bench and figure | worst of the six crossed corners | row or purpose |
+|---|---|---|---|
+| bias | bias_loop phase margin | 100.5 deg (ff_lv_cold) | at least 55 deg |
+| bias | bias_startup settle_us | 12.4 to 16.2 us over all nine corners, with the mend below | at most 100 us |
+| bias | bias_op unit current | 0.909 to 1.110 uA, start-up gate 1.8 to 3.5 mV | PTAT, start-up off |
+| front end | front_end_sweep unit-source margin | 0.232 V (sf_hv_cold), switch drop 11.5 to 19.2 mV | sources saturated |
+| front end | dem, 20 seeds at 0 and 60 C, by hand | 0.362 uV (ff_hot_wcs) | at most 20 uV |
+| steering | steering_tran wrong outputs | 0 of 126, LATCH to S within 0.94 ns | none wrong |
+| level shifter | level_shifter_tran delays | 3.66 ns (ss_cold_bcs) | flips, at most 20 ns |
+| phase generator | phase_gen_tran min_gap_ns, by hand | 125.3 ns (fs at 3.6 V, 0 C) | at least 50 ns |
+| integrators | ota_loops margins | 83.5 deg (int2 common mode, ff_lv_cold) | at least 55 deg |
+| integrators | ota_ac DC gain | 73.5 dB (OTA1), 86.5 dB (OTA2) | at least 70 and 60 dB |
+| integrators | integrator_tran alpha error, OTA1 and OTA2 excursion | -1.76e-4 (ff_lv_cold), 0.142 and 0.202 V | inside the linear range |
+| comparator | comparator_tran errors and delay | 0 errors, 1.86 ns (ss_hv_hot) | no wrong decision |
+
+One case failed, in a testbench rather than a block. bias_startup stopped with "timestep too small" at sf_hv_cold (1.30 us) and ss_cold_bcs (3.96 us), in the 1x core transistor of the fast-ramp copy, with every node turning to NaN through the npn13G2 self-heating. The circuit starts at both corners whenever the run gets through, the same deck with self-heating off ran (a diagnostic only), and a 200 ns tmax stalled at another corner instead, so this is the runaway of the tool notes and not the start-up. The fast ramp is now written as 100 steps of 0.1 us, whose breakpoints hold the time step short while the core starts, and the bench then ran at all nine corners (12.4 to 16.2 us). Because such a stall moves with small changes, a later circuit change can bring it back.
+
+Two benches could not be run from the crossed configuration at first: dem was missing there (it has been added), and dem in `signoff/tobel_therm.toml` always runs its row's 20 seeds. The dem figures above come from hand copies of signoff's decks with the crossed corners' libraries, checked against signoff's own result at ff_hot, 0 C, seed 1.
+
+## Mismatch against the budget
+
+Each block whose offset enters the error budget was run with 20 fixed seeds (1 to 20) at tt with `signoff sim ... --samples 20`, outside CI.
+
+| block | figure | mean | sigma | worst (seed) | budget line | verdict |
+|---|---|---|---|---|---|---|
+| unit sources | sigma(dI/I), from dem's fixed-source spread (103.4 and 107.7 uV at 0 and 60 C) divided by 1.08 nVT | | 0.40 % (0 C), 0.34 % (60 C) | | 1 % | met, 2.5 times better |
+| bias op-amp | bias_op va_minus_vb_mv | +0.12 mV | 1.44 mV | +4.01 mV (8) | 0.8 mV, 0.04 C after trim | missed, see below |
+| OTA2 | ota_ac ota2_offset_mv | -0.08 mV | 1.27 mV | +2.92 mV (11) | 2e-4 of mu at 128 cycles (about 1.1 mV) | missed, see below |
+| comparator | comparator_tran offset_mv | -2.44 mV | 8.96 mV | -19.6 mV (10) | part of the rest (0.1 C) | met, the loop shapes it |
+
+The unit sources match better than planned because their gm/I is 3.3 /V, an effective overdrive of about 0.6 V rather than 0.3 V. The DEM residue goes with the square of that mismatch, so it lands at about 0.3 uV instead of 2 uV.
+
+The op-amp's loads had a gm/I of 7.6 /V against 9.1 /V for its input pair, so their threshold mismatch reached the input almost undivided (0.9 to 1.3 mV against 0.8 to 1.1 mV from the pair). By hand, with the tt sweep of front_end_sweep and a trim at 37 C applied as a constant in 1/mu, 1.44 mV costs about 21 mK after trim and seed 8 about 56 mK, against 40 mK. OTA2's sigma costs 2.3e-4 of mu at 128 cycles against the 2e-4 line. The comparator's offset sits in front of the quantiser, so the loop shapes it: a hand run of the ideal loop's difference equations, not kept in the project, moved the largest 128-cycle error from 1.97e-4 to 2.04e-4 for a 27 mV threshold shift.
+

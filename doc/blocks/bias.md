@@ -1,4 +1,4 @@
-# Bias, comparator and phase generator
+# Bias and comparator
 
 ## PTAT bias
 
@@ -16,21 +16,7 @@ The op-amp has a PMOS input pair (`w=8u l=4u`, about 0.8 mV offset, 1.5 % of the
 
 The comparator is a StrongARM latch with an NMOS input pair, because its input common mode is VCM and an NMOS pair at 1.2 V has room at every corner. It evaluates while STROBE is high and precharges both outputs to VDDA while STROBE is low. The outputs go through equal inverters into a NOR SR latch, which holds BS while both outputs are precharged. BS_LV comes from an hv inverter on VDDD. Its PMOS sees at most VDDD as gate drive, so it is `w=4u`.
 
-## Phase generator
-
-All timing comes from a line of six rppd-C slots (about 200 kOhm and 2 pF each) read by inverters. A slot is about 260 ns at tt on a rising edge and somewhat longer on a falling edge, because the reading inverters switch below half the supply. The taps D0 to D6 are the clock delayed by 0 to 6 slots, and every output is a gate of two taps.
-
-| slot | rising edge of CLK_HV | falling edge of CLK_HV |
-|---|---|---|
-| 0 | P2E opens | P1E opens |
-| 1 | P2 opens | P1 opens |
-| 2 | STROBE rises, LATCH rises, SWAP falls, IRST takes RST_HV | BSQ takes BS, STROBE falls |
-| 3 | LATCH falls | BSQ holds |
-| 4 | | SWAP rises if BSQ = 0 |
-| 5 | P1E closes | P2E closes |
-| 6 | P1 closes | P2 closes |
-
-STROBE falling in slot 2 of the falling gap does not change BS, because the comparator's SR latch holds it. The inverters that read the RC nodes are 5 um long to limit their crossover current on the slow edges, which brought the block's average supply current from 1.85 to 0.75 uA at tt. Each phase line and its complement are driven by `w=4u/2u` inverters for up to 1 pF, and the complement lags by one small inverter.
+The phase generator has its own description in phase_gen.md.
 
 ## Results
 
@@ -44,13 +30,19 @@ Every figure is from the schematic.
 | bias_op | bias_supply_ua | 18.5 | 15.3 | 22.8 |
 | bias_loop | phase_margin_deg | 102.0 | 103.6 | 100.3 |
 | bias_loop | crossover_khz | 207 | 181 | 236 |
-| bias_startup | settle_us | 13.8 | 14.6 | 13.2 |
-| comparator_tran | decision_ns | 1.30 | 1.25 | 1.40 |
+| bias_startup | settle_ramp_us (10 us ramp) | 13.5 | 13.8 | 12.9 |
+| bias_startup | settle_slow_us (1 ms ramp) | 0 | 0.05 | 0 |
+| bias_startup | settle_zero_us (zero-current state) | 10.6 | 19.9 | 5.8 |
+| bias_startup | settle_us (worst of the three) | 13.5 | 19.9 | 12.9 |
+| comparator_tran | decision_ns | 1.43 | 1.41 | 1.53 |
 | comparator_tran | resolution_errors | 0 | 0 | 0 |
-| comparator_tran | kickback_mv | 5.5 | 4.8 | 6.1 |
-| phase_gen_tran | min_gap_ns | 262.8 | 322.0 | 211.7 |
-| phase_gen_tran | swap_bsq_margin_ns | 686 | 817 | 570 |
-| phase_gen_tran | supply_ua | 0.75 | 0.66 | 0.85 |
+| comparator_tran | kickback_mv | 5.50 | 4.75 | 6.12 |
+
+The bias figures come from `signoff sim` of each bench at each corner, and the comparator figures from the same with the wire loads of the comparator in place.
+
+Twenty mismatch samples of comparator_tran at tt (seeds 1 to 20) give an input offset of -2.4 mV mean and 9.0 mV sigma, worst -19.6 mV (seed 10), with no resolution error in any sample and decisions of 1.41 to 1.47 ns. The loop shapes this offset. A hand run of the ideal loop's difference equations in Python, which is not kept in the project, shows that a threshold shift of 27 mV (3 sigma) moves the largest 128-cycle quantisation error from 1.97e-4 to 2.04e-4 over mu from 0.30 to 0.60, and the 800-cycle error by about 2 mK, which is negligible against the 0.1 C that the budget leaves for the rest.
+
+With the start-up pull-downs' gates on VSSA (the planted fault `startup_gates_on_vssa`), settle_zero_us reads 1180 us, the end of the run, at all three corners, because the core never leaves its zero-current state. The two ramps still start the core by themselves, so only the zero-current case shows that the branch works.
 
 Five mismatch samples of bias_op at tt gave a unit current from 0.973 to 1.058 uA (sigma 3 %) and VCM from 1.223 to 1.264 V. A current error moves VBE by kT/q times ln(1 + error), which the one-point trim removes as long as the error does not change with temperature.
 
@@ -58,4 +50,4 @@ The bias draws 18.5 uA at tt against the 15 uA of the budget. The total budget s
 
 ## Testbenches
 
-bias_op ramps the supply and averages the currents from 250 to 300 us. The unit current is the front end's QL with the pointer at source 0, measured in its emitter. bias_loop uses Tian's method, a voltage and a current injection at VBP, so both the op-amp output and the 18 gates see their real loads. bias_startup ramps VDDA in 10 us through 2 Ohm and 10 nH onto 100 pF and reports the last time the unit current is more than 1 % from its final value. comparator_tran drives the inputs through 20 kOhm onto 0.3 pF (a stand-in for OTA2's output), alternates +1 and -1 mV with a 50 mV step in between to show that no decision is remembered, and counts wrong bits. phase_gen_tran checks every ordered pair of edges in three rising and three falling gaps, phase complements included.
+bias_op ramps the supply and averages the currents from 250 to 300 us. The unit current is the front end's QL with the pointer at source 0, measured in its emitter. bias_loop uses Tian's method, a voltage and a current injection at VBP, so both the op-amp output and the 18 gates see their real loads. bias_startup runs three copies of the bias with the front end as load, each behind 2 Ohm and 10 nH onto 100 pF. The first ramps VDDA in 10 us, the second in 1 ms, and the third has VDDA at its value from the start while testbench switches hold VBP and VBPC at VDDA and the op-amp's output device off, which is the zero-current state, until 20 us. Each reports the last time its unit current is more than 1 % from the final value of the first copy, counted from the start of the fast ramp, from the end of the slow ramp and from the release. settle_us is the worst of the three. comparator_tran drives the inputs through 20 kOhm onto 0.3 pF (a stand-in for OTA2's output) with the macro's 30 fF on STROBE. It first finds the input offset by a 14-step bisection over ±50 mV, one strobe each, then alternates +1 and -1 mV about that threshold with a 50 mV step in between to show that no decision is remembered, and counts wrong bits. Each decision delay is measured from its own strobe, because the SR latch starts from an arbitrary state.
