@@ -103,7 +103,7 @@ The locked corners pair slow with cold and fast with hot. `benches/crossed_corne
 | block | bench and figure | worst of the six crossed corners | row or purpose |
 |---|---|---|---|
 | bias | bias_loop phase margin | 100.5 deg (ff_lv_cold) | at least 55 deg |
-| bias | bias_startup settle_us | 12.4 to 16.2 us over all nine corners, with the mend below | at most 100 us |
+| bias | bias_startup settle_us | 14.1 us (ss_hv_hot), with the mend below | at most 100 us |
 | bias | bias_op unit current | 0.909 to 1.110 uA, start-up gate 1.8 to 3.5 mV | PTAT, start-up off |
 | front end | front_end_sweep unit-source margin | 0.232 V (sf_hv_cold), switch drop 11.5 to 19.2 mV | sources saturated |
 | front end | dem, 20 seeds at 0 and 60 C, by hand | 0.362 uV (ff_hot_wcs) | at most 20 uV |
@@ -115,7 +115,7 @@ The locked corners pair slow with cold and fast with hot. `benches/crossed_corne
 | integrators | integrator_tran alpha error, OTA1 and OTA2 excursion | -1.76e-4 (ff_lv_cold), 0.142 and 0.202 V | inside the linear range |
 | comparator | comparator_tran errors and delay | 0 errors, 1.86 ns (ss_hv_hot) | no wrong decision |
 
-One case failed, in a testbench rather than a block. bias_startup stopped with "timestep too small" at sf_hv_cold (1.30 us) and ss_cold_bcs (3.96 us), in the 1x core transistor of the fast-ramp copy, with every node turning to NaN through the npn13G2 self-heating. The circuit starts at both corners whenever the run gets through, the same deck with self-heating off ran (a diagnostic only), and a 200 ns tmax stalled at another corner instead, so this is the runaway of the tool notes and not the start-up. The fast ramp is now written as 100 steps of 0.1 us, whose breakpoints hold the time step short while the core starts, and the bench then ran at all nine corners (12.4 to 16.2 us). Because such a stall moves with small changes, a later circuit change can bring it back.
+One case failed, in a testbench rather than a block. bias_startup stopped with "timestep too small" at sf_hv_cold (1.30 us) and ss_cold_bcs (3.96 us), in the 1x core transistor of the fast-ramp copy, with every node turning to NaN through the npn13G2 self-heating. The circuit starts at both corners whenever the run gets through, the same deck with self-heating off ran (a diagnostic only), and a 200 ns tmax stalled at another corner instead, so this is the runaway of the tool notes and not the start-up. The fast ramp is now written as 100 steps of 0.1 us, whose breakpoints hold the time step short while the core starts, and the bench then ran at all nine corners (12.5 to 14.1 us at the crossed ones, 19.8 us at ss_cold, from the zero-current state). Because such a stall moves with small changes, a later circuit change can bring it back.
 
 Two benches could not be run from the crossed configuration at first: dem was missing there (it has been added), and dem in `signoff/tobel_therm.toml` always runs its row's 20 seeds. The dem figures above come from hand copies of signoff's decks with the crossed corners' libraries, checked against signoff's own result at ff_hot, 0 C, seed 1.
 
