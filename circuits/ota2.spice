@@ -12,12 +12,14 @@ xmb6 ncasc ncasc VSSA VSSA sg13_hv_nmos w=0.5u l=8u ng=1 m=1
 
 * input pair, 8 uA tail
 xmt tail pbias VDDA VDDA sg13_hv_pmos w=8u l=2u ng=1 m=1  ; 8x the bias diode
-xm1 folda INP tail tail sg13_hv_pmos w=40u l=2u ng=4 m=1  ; W*L = 80 um2, the offset of this stage is not cancelled
-xm2 foldb INN tail tail sg13_hv_pmos w=40u l=2u ng=4 m=1
+xm1 folda INP tail tail sg13_hv_pmos w=80u l=2u ng=8 m=1  ; 160 um2 near weak inversion (gm/I 16 /V), because this stage's offset is not cancelled
+xm2 foldb INN tail tail sg13_hv_pmos w=80u l=2u ng=8 m=1
 
 * NMOS sinks under CMFB control and cascodes
-xm3 folda cmgate VSSA VSSA sg13_hv_nmos w=21u l=6u ng=3 m=1  ; W/L 3.5 for 7 uA, W*L = 126 um2 because the sinks set most of the offset
-xm4 foldb cmgate VSSA VSSA sg13_hv_nmos w=21u l=6u ng=3 m=1
+* The sinks carry more current than the pair, so their mismatch dominates the offset (276 um2 each).
+* L is trimmed to 9.2u so that they carry their 7.4 uA with the gate at V(IB) and the output CM sits on VCM.
+xm3 folda cmgate VSSA VSSA sg13_hv_nmos w=30u l=9.2u ng=3 m=1
+xm4 foldb cmgate VSSA VSSA sg13_hv_nmos w=30u l=9.2u ng=3 m=1
 xm5 OUTN ncasc folda VSSA sg13_hv_nmos w=4u l=1u ng=1 m=1
 xm6 OUTP ncasc foldb VSSA sg13_hv_nmos w=4u l=1u ng=1 m=1
 
@@ -52,15 +54,15 @@ cwvcm VCM VSSA 5f  ; wire estimate
 cwpbias pbias VSSA 5f  ; wire estimate
 cwpcasc pcasc VSSA 5f  ; wire estimate
 cwncasc ncasc VSSA 5f  ; wire estimate
-cwtail tail VSSA 3f  ; wire estimate
-cwfolda folda VSSA 5f  ; wire estimate
-cwfoldb foldb VSSA 5f  ; wire estimate
+cwtail tail VSSA 5f  ; wire estimate
+cwfolda folda VSSA 10f  ; wire estimate
+cwfoldb foldb VSSA 10f  ; wire estimate
 cwloada loada VSSA 2f  ; wire estimate
 cwloadb loadb VSSA 2f  ; wire estimate
 cwoutp OUTP VSSA 10f  ; wire estimate
 cwoutn OUTN VSSA 10f  ; wire estimate
 cwvctl vctl VSSA 3f  ; wire estimate
-cwcmgate cmgate VSSA 3f  ; wire estimate
+cwcmgate cmgate VSSA 5f  ; wire estimate
 cwcmsa cmsa VSSA 2f  ; wire estimate
 cwcmsb cmsb VSSA 2f  ; wire estimate
 cwcmsc cmsc VSSA 2f  ; wire estimate

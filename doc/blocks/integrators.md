@@ -11,9 +11,11 @@ Both OTAs are the same fully differential folded cascode with a PMOS input pair,
 
 The currents in the last column are from integrator_tran at tt and include nothing from IB, which the bias block supplies.
 
-Integrator 2 does not cancel its offset, so ota2 is drawn for matching rather than for speed: the input pair is `w=40u l=2u`, the sinks `w=21u l=6u` and the loads `w=6u l=4u`. The sinks set most of the offset, because they carry more current than the input devices. With the first sizes (`w=20u l=2u`, `w=7u l=2u`, `w=3u l=2u`) the offset was 4.7 mV (sigma over 16 seeds at tt, hand runs of the ota_ac deck with the kit's mismatch models). ota_ac now prints it as ota2_offset_mv, and over 20 seeds at tt it has a sigma of 1.27 mV, a mean of -0.08 mV and a worst seed of 2.92 mV (seed 11). At about 0.18 of the offset in mu at 128 cycles, that is 2.3e-4 for one sigma and 5.3e-4 for the worst seed. ota1 keeps a small pair (`w=10u l=1u`, 3.6 mV sigma), because correlated double sampling removes its offset.
+Integrator 2 does not cancel its offset, so ota2 is drawn for matching rather than for speed: the input pair is `w=80u l=2u`, the sinks `w=30u l=9.2u` and the loads `w=6u l=4u`. Referred to the input, each matched pair of devices adds its threshold mismatch times its gm over the input pair's gm. The sinks carry 7.4 uA against the pair's 4.4 uA, so their share is the largest. The wide pair runs near weak inversion (gm/I 16 /V), which shrinks its own share and divides the others by a larger gm. The sinks' L is trimmed so that they carry their current with the gate at V(IB), because the CMFB puts that gate at V(IB) plus the output common-mode error.
 
-The CMFB is the usual switched-capacitor one. Two sense caps (`12 x 12 um`) tie the outputs to vctl, which drives the sink gates through a small rppd. Two caps of the same size take VCM - V(IB) in phi2 and are laid across the sense caps in phi1, so vctl settles at V(IB) plus the output common-mode error. The switches are single hv NMOS devices, since every node they touch sits between 0.8 and 1.4 V. The rppd between vctl and the sink gates is there for the loop bench, which breaks the common-mode loop across it (about 0.6 kOhm against 0.2 pF of gate, so it adds nothing below a GHz).
+We got here in two steps. With the first sizes (`w=20u l=2u`, `w=7u l=2u`, `w=3u l=2u`) the offset was 4.7 mV (sigma over 16 seeds at tt, hand runs of the ota_ac deck with the kit's mismatch models). The second sizes (pair `w=40u l=2u`, sinks `w=21u l=6u`, same loads) gave 1.27 mV over 20 seeds at tt, a mean of -0.08 mV and a worst seed of 2.92 mV (seed 11), which is 2.3e-4 in mu for one sigma at about 0.18 of the offset at 128 cycles, over the 2e-4 line. A hand operating point of that circuit with a 1 mV source in series with each gate gave sensitivities of 1.00 for the pair, 1.10 for the sinks and 0.28 for the loads, so the sinks contributed 0.97 mV, the pair 0.71 mV and the loads 0.36 mV. With the present sizes ota_ac's ota2_offset_mv over the same 20 seeds has a sigma of 0.79 mV, a mean of -0.01 mV and a worst seed of 1.81 mV (seed 11), that is 1.4e-4 in mu for one sigma and 3.3e-4 for the worst seed. A hand run of the same operating point over seeds 1 to 100 gives 0.79 mV, against 1.23 mV before. The longer sinks also raised the gain from 86.7 to 91.5 dB at tt. ota1 keeps a small pair (`w=10u l=1u`, 3.6 mV sigma), because correlated double sampling removes its offset.
+
+The CMFB is the usual switched-capacitor one. Two sense caps (`12 x 12 um`) tie the outputs to vctl, which drives the sink gates through a small rppd. Two caps of the same size take VCM - V(IB) in phi2 and are laid across the sense caps in phi1, so vctl settles at V(IB) plus the output common-mode error. The switches are single hv NMOS devices, since every node they touch sits between 0.8 and 1.4 V. The rppd between vctl and the sink gates is there for the loop bench, which breaks the common-mode loop across it (about 0.6 kOhm against 0.15 pF of sink gates in ota1 and 1.6 pF in ota2, a pole at 170 MHz or more, far above the common-mode crossovers).
 
 | port | meaning |
 |---|---|
@@ -24,7 +26,7 @@ The CMFB is the usual switched-capacitor one. Two sense caps (`12 x 12 um`) tie 
 | VCM | common-mode reference, about 1.2 V |
 | P1, P2 | CMFB phases, 3.3 V |
 
-Every node inside the OTA carries an estimated wire load of 2 to 5 fF, IB and VCM 5 fF for their ends of the lines from the bias block, and each output 10 fF for its run to the integration caps. The routes between blocks (IB1, W1P, W2P and so on) are loaded in the macro, and the benches copy those loads.
+Every node inside the OTA carries an estimated wire load of 2 to 5 fF (10 fF on ota2's fold nodes, which run along its wide pair), IB and VCM 5 fF for their ends of the lines from the bias block, and each output 10 fF for its run to the integration caps. The routes between blocks (IB1, W1P, W2P and so on) are loaded in the macro, and the benches copy those loads.
 
 The linear output range is where the open-loop gain stays above half its peak. ota_ac finds it from a DC sweep of an open-loop copy of each OTA, with the CMFB node held as in the AC run. The gain falls gently, so it is already 10 % down 0.35 V below VCM at tt.
 
@@ -32,10 +34,12 @@ The linear output range is where the open-loop gain stays above half its peak. o
 |---|---|---|---|
 | ota1 output range (V) | 0.61 to 1.80 | 0.55 to 1.87 | 0.69 to 1.72 |
 | ota1, largest distance from VCM (V) | 0.58 | 0.65 | 0.51 |
-| ota2 output range (V) | 0.64 to 1.75 | 0.58 to 1.82 | 0.72 to 1.66 |
-| ota2, largest distance from VCM (V) | 0.55 | 0.62 | 0.46 |
+| ota2 output range (V) | 0.65 to 1.75 | 0.58 to 1.82 | 0.72 to 1.67 |
+| ota2, largest distance from VCM (V) | 0.55 | 0.62 | 0.47 |
 
-The low end is the limit at every corner. It rises at ff_hot because the NMOS cascode gate, set by a long diode, sits higher there.
+The low end is the limit at every corner. It rises at ff_hot because the NMOS cascode gate, set by a long diode, sits higher there. The two outputs move in opposite directions about their common mode, so the high end is the low end mirrored about it, and an output common mode 5 mV below VCM costs 10 mV on the high side. That is why the sinks' L of ota2 is trimmed. At W/L 3.5 with `l=8.5u` its output common mode sat 9.7 mV below VCM at tt, and now it is within 3 mV of VCM at the three corners.
+
+The sweep's 2 uV step moves OTA2's output by about 70 mV at 91 dB, so the range figures are only good to a few tens of mV and can move that much between two versions with the same limit. A hand sweep in 0.02 uV steps gave ota2 ranges of 0.638 to 1.753 V before the resizing and 0.638 to 1.762 V after it at tt, the same low end.
 
 ## Integrator 1
 
@@ -94,27 +98,29 @@ Every figure is from the schematic with the bench's own 2 uA feed (an rppd from 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | ota_ac | a_dc_db_1 | 73.6 | 73.7 | 73.5 |
-| ota_ac | a_dc_db_2 | 86.7 | 86.8 | 86.5 |
+| ota_ac | a_dc_db_2 | 91.5 | 91.5 | 91.4 |
 | ota_ac | ugf_mhz_1, 1.26 pF load | 5.9 | 4.8 | 7.1 |
-| ota_ac | ugf_mhz_2, 0.73 pF load | 7.4 | 6.1 | 8.9 |
+| ota_ac | ugf_mhz_2, 0.73 pF load | 9.2 | 7.5 | 11.2 |
 | ota_ac | pm_deg_1 | 89.4 | 89.5 | 89.2 |
-| ota_ac | pm_deg_2 | 85.8 | 86.5 | 85.1 |
-| integrator_tran | w1_step_error_dvbe | -6.2e-4 | -6.0e-4 | -5.2e-4 |
-| integrator_tran | w1_step_error_vbe | -6.1e-4 | -5.8e-4 | -6.4e-4 |
-| integrator_tran | w1_alpha_error | -0.6e-5 | -2.6e-5 | 1.1e-4 |
-| integrator_tran | w2_step_error_dvbe | 1.3e-4 | -0.8e-4 | 2.5e-4 |
-| integrator_tran | w2_step_error_vbe | -2.1e-4 | -1.8e-4 | -2.6e-4 |
+| ota_ac | pm_deg_2 | 82.3 | 83.4 | 81.0 |
+| integrator_tran | w1_step_error_dvbe | -6.4e-4 | -6.0e-4 | -5.2e-4 |
+| integrator_tran | w1_step_error_vbe | -6.2e-4 | -5.8e-4 | -6.3e-4 |
+| integrator_tran | w1_alpha_error | -1.4e-5 | -2.1e-5 | 1.1e-4 |
+| integrator_tran | w2_step_error_dvbe | 0.2e-4 | -0.5e-4 | 1.9e-4 |
+| integrator_tran | w2_step_error_vbe | -2.7e-4 | -2.2e-4 | -3.4e-4 |
 | integrator_tran | ota1_excursion_v | 0.122 | 0.132 | 0.117 |
-| integrator_tran | ota2_excursion_v | 0.163 | 0.183 | 0.142 |
+| integrator_tran | ota2_excursion_v | 0.162 | 0.191 | 0.170 |
 | integrator_tran | ota1_current_ua | 35.5 | 27.8 | 45.0 |
 | integrator_tran | ota2_current_ua | 18.4 | 14.6 | 22.9 |
-| integrator_tran | w1_cm, w2_cm (V) | 1.221, 1.208 | 1.219, 1.210 | 1.224, 1.206 |
-| ota_loops | pm_int1_dm_deg | 100.7 | 100.3 | 101.0 |
-| ota_loops | pm_int1_cm_deg | 109.4 | 111.5 | 108.1 |
-| ota_loops | pm_int2_dm_deg | 89.2 | 89.8 | 88.7 |
-| ota_loops | pm_int2_cm_deg | 83.9 | 84.4 | 83.5 |
+| integrator_tran | w1_cm, w2_cm (V) | 1.221, 1.213 | 1.219, 1.216 | 1.224, 1.209 |
+| ota_loops | pm_int1_dm_deg | 100.7 | 100.2 | 100.9 |
+| ota_loops | pm_int1_cm_deg | 109.3 | 111.4 | 108.0 |
+| ota_loops | pm_int2_dm_deg | 87.7 | 88.3 | 87.2 |
+| ota_loops | pm_int2_cm_deg | 82.7 | 82.9 | 82.5 |
 
-Integrator 1 has its smaller margins in phi2 and integrator 2 in phi1, at every corner. The bench prints the margin of each phase too (pm_int1_dm_phi1_deg and so on). The crossovers at tt are 2.8 to 4.4 MHz for the differential loops and 4.1 to 16 MHz for the common-mode loops.
+Integrator 1 has its smaller margins in phi2 and integrator 2 in phi1, at every corner. The bench prints the margin of each phase too (pm_int1_dm_phi1_deg and so on). The crossovers at tt are 3.0 to 4.4 MHz for the differential loops and 2.2 to 16 MHz for the common-mode loops.
+
+The resized ota2 moved integrator 2's figures a little. Its common-mode loop now crosses at 4.0 and 2.2 MHz at tt (6.9 and 4.1 MHz before), because the sense caps now drive more than twice the sink gate area. The common mode therefore recovers more slowly from the one-sided VBE charge, and ota2_excursion_v rose from 0.183 to 0.191 V at ss_cold and from 0.142 to 0.170 V at ff_hot, still far inside the linear range. The wider pair adds capacitance on the summing nodes (0.40 pF a side against 0.22 pF), which moved w2_step_error_vbe from -2.1e-4 to -2.7e-4 at tt. By hand, the pair alone gave -2.9e-4 and the sinks alone -1.7e-4. Integrator 2's step errors reach mu only through the b term, so this is negligible. The margins before were 89.2, 89.8 and 88.7 deg (int2_dm) and 83.9, 84.4 and 83.5 deg (int2_cm), and ota_ac's pm_deg_2 was 85.8, 86.5 and 85.1 deg.
 
 The step errors are the measured change of w1 or w2 over one cycle against the loop equations, as a fraction of the ideal step, for cycles 3 (dVBE) and 4 (VBE) of a bs pattern 0 1 0 1 0 after reset. w1_alpha_error compares integrator 1's dVBE step with its VBE step, so it is how far the realised alpha is off. That is the part that reaches mu, at about mu·(1 - mu) times its value. The -6e-4 that both of integrator 1's steps share is finite gain, about 1/(A·beta) with beta = 4/11 in phi2, and it scales both packets alike. Integrator 2's step errors reach the decoded ratio only through the small b term of the incremental weights.
 
@@ -130,7 +136,7 @@ The same deck at a 150 ns slot with the first circuits (banks wired to VL and VR
 
 The alpha error follows the summing nodes' capacitance in the gaps. With the bottom-plate gates but without the ballast units, w1_alpha_error was 2.3e-4, 1.2e-4 and 4.7e-4 at the three corners, and with two ballast units a side it was -5.3e-5 at tt and 3.1e-5 at ff_hot. We have not found the mechanism. One unit keeps it below 1.2e-4 at the locked corners and below 1.8e-4 at the crossed ones, which is under 5e-5 in mu.
 
-The same benches at the six crossed corners of benches/crossed_corners.toml give the figures below. Every block works there, and the smallest margin is still int2_cm at 83.5 deg. The largest alpha error is at ff_lv_cold, where integrator 1's two steps differ by 1.8e-4.
+The same benches at the six crossed corners of benches/crossed_corners.toml give the figures below. They were run with the second ota2 sizes (pair `w=40u l=2u`, sinks `w=21u l=6u`) and have not been run again with the present ones. Every block works there, and the smallest margin is still int2_cm at 83.5 deg. The largest alpha error is at ff_lv_cold, where integrator 1's two steps differ by 1.8e-4.
 
 | bench | figure | sf_hv_cold | fs_lv_hot | ss_hv_hot | ff_lv_cold | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|---|---|
