@@ -27,7 +27,7 @@ rrst rst_in rst_n 200
 aadc [bs_lv rst_n clk] [d_bs d_rst d_clk] to_logic
 acos [d_bs d_rst d_clk] [d_frame d_bs_out d_int_rst d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] null control
 adac [d_frame d_bs_out d_int_rst d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] [frame bs_out int_rst p6 p5 p4 p3 p2 p1 p0] from_logic
-.model to_logic adc_bridge(in_low=0.5 in_high=0.7 rise_delay=100p fall_delay=100p)
+.model to_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
 .model from_logic dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tobel_therm_cosim.vvp"]
 

@@ -92,6 +92,22 @@ None of reltol up to 1e-2, abstol, gmin, pivtol, pivrel, KLU or trapezoidal inte
 
 The next attempt has to find the cause of that stall at ordinary tolerances (the CMFB capacitors between VCM and IB first, and the rppd between vctl and the sink gates is not it: a copy with that resistor shorted stalled the same way), which would cut the time points per event about fivefold, and then bring the events per cycle down. The conversion rows, supply_current and min_gap stay on the pending list until then.
 
+### Conversion, attempt 2
+
+The blocks were redesigned for the cost of the conversion, each on its own bench first (the sections above): a phase generator with two long-channel delay slots and six event clusters a cycle instead of 14, a crossbar swap in the front end with static pointer latches instead of fourteen XOR lines, bottom-plate switched banks in both integrators (finding R10), and wire loads inside and between the blocks. The whole circuit has 130 fewer MOS. The conversion bench now starts every corner from all nodes at 0 V with the supplies at their value (R12), uses KLU, and prints its time points and CPU seconds a cycle.
+
+| run (`signoff sim`, tt) | reltol | points a counted cycle | CPU s a cycle |
+|---|---|---|---|
+| first circuit, 5 counted cycles | 1e-4 | 2,816 | 70.4 |
+| second circuit, 3 counted cycles | 1e-4 | 1,714 | 18.8 |
+| second circuit, 19 counted cycles | 1e-4 | 1,744 | 15.7 |
+| second circuit, 19 counted cycles | 2e-4 | 1,421 | 12.9 |
+| second circuit, 128 counted cycles | 2e-4 | 1,432 | 15.3 |
+
+CPU seconds move by up to a quarter with the load of the machine, so the points are the figure to compare. The two 19-cycle runs are the comparison of `make tolerance_check`: identical bits, w1 within 1.8 uV and w2 within 8.1 uV at the ends of the cycles, so the conversion deck runs at reltol 2e-4. The circuit started from all nodes at 0 V at every corner without a stall.
+
+The first 128-cycle runs at tt, ss_cold and ff_hot met supply_current (79.0, 65.0 and 97.6 uA) and min_gap (158, 197 and 130 ns), with OTA outputs within 0.27 V of VCM, but missed both conversion rows: mu read 5.4e-3, 7.1e-3 and 3.8e-3 high. The frame from the co-simulated logic came one cycle before the first cycle that the analog side integrated. The logic bench in Icarus alone gives the right sequence, and in the co-simulation int_rst and frame fell and rose on the same clock edge. The bench's adc_bridge had a band from 0.5 to 0.7 V in which it reports an unknown level, so every clock edge reached Icarus as 0 to X to 1, which Verilog counts as two edges. The reset synchroniser, the cycle counter and the DEM pointer all stepped twice an edge. The bridge now switches at 0.6 V with no band, and a short co-simulation then gives the same edges as Icarus alone (int_rst falls and frame rises a cycle apart).
+
 ### Start-up branch not exercised by bias_startup
 
 With the start-up devices' gates tied to VSSA in a copy of ptat_core, bias_startup gave the same 13.8 to 14.6 us at all three corners, because the 10 us supply ramp pulls the core out of its zero state by itself. The row therefore does not show that the start-up branch works. A hand run of the bias from a forced-off state at ss_cold shows it (23 us with the branch, 212 us through leakage without it), but no row holds that yet. This is why the planted circuit fault is aimed at the bias loop's phase margin and not at the start-up branch.

@@ -40,7 +40,7 @@ Every figure is from the schematic.
 | comparator_tran | resolution_errors | 0 | 0 | 0 |
 | comparator_tran | kickback_mv | 5.50 | 4.75 | 6.12 |
 
-The bias_op and bias_loop figures come from `signoff sim` of each bench at each corner, and the comparator figures from the same with the wire loads of the comparator in place. The bias_startup rows come from plain ngspice runs of the bench's deck at the same three corners, made after the op-amp was resized, and `signoff sim` of bias_startup has not been run on the resized op-amp.
+The bias figures come from `signoff sim` of each bench at each corner on the resized op-amp, and the comparator figures from the same with the wire loads of the comparator in place.
 
 The resized op-amp left every current and voltage of bias_op within 0.1 % of the first one. It has more gain and a larger pair gm, so the loop crosses over higher (207 kHz before at tt) and its phase margin fell from 102.0, 103.6 and 100.3 deg to the values above. It also starts more slowly from the zero-current state (10.6, 19.9 and 5.8 us before). After the release d2 rises more slowly (0.33 V 1 us after it at tt, against 0.60 V), because it now has the larger output stack's gate and a higher operating point (1.05 V against 0.81 V) to reach. With the Miller capacitor drawn 3 um wide (the planted fault `miller_cap_width`) a hand run of the bias_loop deck gives 10.0, 12.2 and 8.2 deg at the three corners, so the fault is still caught.
 
