@@ -76,6 +76,19 @@ def test_known_run(bits):
     assert found["min_gap_ns"] == pytest.approx(400.0, abs=1.0)
 
 
+def test_kicks_at_the_phase_ends_are_not_dc(bits):
+    data = synthetic(bits)
+    for name in ("p1e", "p2e"):
+        ends = waveform.crossings(data["time"], data[name], VDD / 2, -1)
+        for end in ends:
+            kicked = (data["time"] > end - 0.15e-6) & (data["time"] < end + 0.15e-6)
+            data["vl"][kicked] -= 3e-3
+            data["vr"][kicked] -= 2e-3
+    found = conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)
+    assert found["vbe_v"] == pytest.approx(VBE, abs=1e-9)
+    assert found["dvbe_mv"] == pytest.approx(46.0, abs=1e-6)
+
+
 def test_swapped_phases_fail(bits):
     data = synthetic(bits)
     data["p1e"], data["p2e"] = data["p2e"], data["p1e"]

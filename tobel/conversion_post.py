@@ -16,6 +16,9 @@ PHASES = ("p1", "p1e", "p2", "p2e")
 CONTROLS = ("strobe", "latch", "swap", "bsq", "irst") + tuple(f"s{k}" for k in range(7))
 OUTPUTS = ("w1p", "w1n", "w2p", "w2n")
 COLUMNS = ("time", "clk", "frame", "bs_out", "vl", "vr", "el", "idd", "vcm") + PHASES + CONTROLS + OUTPUTS
+# The switches that open at the end of a phase kick VL and VR by a few millivolts for about
+# 20 ns, so the DC values of VBE and dVBE are read this long before the phase ends.
+SETTLED = 1e-6
 ANALYSIS_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
@@ -40,7 +43,7 @@ def bits_and_windows(data, vddd, cycles=CYCLES):
 
 
 def references(data, vdd, bits, starts, ends):
-    """VBE and dVBE as the integrators sample them, averaged over the conversion's own cycles."""
+    """DC VBE and dVBE of the front end in the conversion's own cycles, averaged."""
     time = data["time"]
     phi1_ends = waveform.crossings(time, data["p1e"], vdd / 2, -1)
     phi2_ends = waveform.crossings(time, data["p2e"], vdd / 2, -1)
@@ -50,7 +53,8 @@ def references(data, vdd, bits, starts, ends):
         phi2 = phi2_ends[(phi2_ends > end - 0.25 * (end - start)) & (phi2_ends < end + 0.25 * (end - start))]
         if phi1.size != 1 or phi2.size != 1:
             raise waveform.WaveformError(f"cycle ending at {end * 1e6:.1f} us has no single end of phi1 and of phi2")
-        left, right, emitter = (waveform.sample(time, data[name], [phi1[0], phi2[0]]) for name in ("vl", "vr", "el"))
+        at = [phi1[0] - SETTLED, phi2[0] - SETTLED]
+        left, right, emitter = (waveform.sample(time, data[name], at) for name in ("vl", "vr", "el"))
         if bit:
             vbe.append(left[1] - emitter[1])
         else:

@@ -4,7 +4,7 @@ Tobel-Therm is a BJT temperature-sensor IP for a wearable patch SoC on IHP SG13G
 
 ```
  clk 8 kHz ─► tobel_therm_ctrl (1.2 V) ─ptr[6:0], int_rst─► buffers, level shifters ─► steering ─S, SB─► front_end ─VL, VR, EL─┐
-              ▲  │ bs_out, frame                                                        ▲ VBP, VBPC                     │
+              ▲  │ bs_out, frame                                                        ▲ VBP, VBPC  ▲ SWAP             │
               │  ▼                                                       bias ──────────┘ IB1, IB2, VCM                   ▼
               └────────── comparator ◄── integrator2 ◄── integrator1 ◄─────────────────────────────── input banks ◄─────┘
                   (BS_LV)     ▲ phase_gen (P1, P2, early phases, STROBE, LATCH, SWAP, BSQ, IRST) from the shifted clock
@@ -14,32 +14,44 @@ The analog blocks are hand-written SPICE subcircuits in sg13_hv MOS, one block a
 
 ## Status
 
-The whole circuit exists at transistor level and every block has run on its own bench at the three locked corners. The whole-circuit conversion has not yet run to the end of its 128 cycles, so the main rows of the specification are still open. The drawn front end, the model of errors and noise, the logic's flow and the datasheet are not built yet. `signoff/pending` lists every open item with its reason, and CI prints it.
+The whole circuit runs its 128-cycle conversion at transistor level, with the logic co-simulated, at the three locked corners, and meets both conversion rows, the supply current and the project's rows on its timing margin, amplifier swing and cost. Every block also meets its rows at six crossed corners and its budget line in 20-seed mismatch runs (`doc/design_notes.md`). The drawn front end, the model of errors and noise, the logic's flow and the datasheet are not built yet. `signoff/pending` lists every open item with its reason, and CI prints it.
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been extracted yet and no model exists yet), from the bench named in the row, run by `signoff run signoff/tobel_therm.toml` at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given.
+Every figure below comes from the schematic (no layout has been extracted yet and no model exists yet), from the bench named in the row, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. The conversion figures come from `signoff sim signoff/tobel_therm.toml conversion --corner CORNER` on the final circuit, and the others from `signoff sim` of each bench at each corner. `signoff run` in CI repeats the same simulations.
 
 | row | limit | worst | bench, where | status |
 |---|---|---|---|---|
-| 128-cycle ratio error, typical | ≤ 1.5e-3 | not measured | conversion, tt | open |
-| 128-cycle ratio error, every corner | ≤ 2.5e-3 | not measured | conversion | open |
-| supply current at 27 °C | ≤ 160 µA | not measured | conversion, tt | open |
-| DEM residue of ΔVBE, 20 seeds | ≤ 20 µV | 0.32 µV (tt, 0 °C, sample 11) | dem, tt, 0 and 60 °C | met (schematic) |
-| fixed-source ΔVBE spread, 20 seeds (printed beside) | stretch | σ = 100.8 µV at 0 °C, 104.5 µV at 60 °C | dem, tt, 0 and 60 °C | printed |
-| bias loop phase margin | ≥ 55° | 100.3° (ff_hot) | bias_loop | met |
-| bias start-up to 1 % of final current | ≤ 100 µs | 14.6 µs (ss_cold) | bias_startup | met |
-| integrator 1, differential loop margin | ≥ 55° | 96.9° (ss_cold) | ota_loops | met |
-| integrator 1, common-mode loop margin | ≥ 55° | 113.7° (ff_hot) | ota_loops | met |
-| integrator 2, differential loop margin | ≥ 55° | 88.8° (ff_hot) | ota_loops | met |
-| integrator 2, common-mode loop margin | ≥ 55° | 83.5° (ff_hot) | ota_loops | met |
+| 128-cycle ratio error, typical | ≤ 1.5e-3 | 1.3e-6 | conversion, tt | met |
+| 128-cycle ratio error, every corner | ≤ 2.5e-3 | 1.50e-4 (ss_cold) | conversion | met |
+| supply current at 27 °C | ≤ 160 µA | 79.0 µA | conversion, tt | met |
+| DEM residue of ΔVBE, 20 seeds | ≤ 20 µV | 0.356 µV (ss_cold) | dem, 0 and 60 °C | met (schematic) |
+| fixed-source ΔVBE spread, 20 seeds (printed beside) | stretch | σ = 103 to 110 µV | dem, 0 and 60 °C | printed |
+| bias loop phase margin | ≥ 55° | 78.7° (ff_hot) | bias_loop | met |
+| bias start-up to 1 % of final current | ≤ 100 µs | 26.3 µs (ss_cold, from the zero-current state) | bias_startup | met |
+| integrator 1, differential loop margin | ≥ 55° | 100.3° (ss_cold) | ota_loops | met |
+| integrator 1, common-mode loop margin | ≥ 55° | 108.1° (ff_hot) | ota_loops | met |
+| integrator 2, differential loop margin | ≥ 55° | 87.2° (ff_hot) | ota_loops | met |
+| integrator 2, common-mode loop margin | ≥ 55° | 82.5° (ff_hot) | ota_loops | met |
+| smallest margin of a control edge in its gap (project) | ≥ 50 ns | 130.1 ns (ff_hot) | conversion | met |
+| OTA output distance from VCM (project) | ≤ 0.45 V | 0.237 V (ff_hot) | conversion | met |
+| time points a counted cycle (project) | ≤ 1,600 | 1,432 (ss_cold) | conversion | met |
+| level shifter at sf, 3.6 V from 1.08 V, 0 °C: flips, delays (project) | flips, ≤ 20 ns | 2.71 ns | level_shifter_tran, `signoff/level_shifter.toml` | met |
 | temperature error after trim at 37 °C | ±1.0 °C | not built | model | open |
 | model against transistors, 128-cycle ratio | ≤ 1e-3 | not built | conversion and model | open |
 | control logic bench failures | 0 | 0 | logic_bench (RTL in Icarus) | met |
 | outputs unknown after reset | 0 | 0 | logic_bench (RTL in Icarus) | met |
 | routing violations, setup and hold slack of the logic | 0, ≥ 0 ns | not built | stock flow | open |
 
-The DEM row binds on the extracted front end. It is met here on the schematic, and it stays to be run on the drawn front end, which is not built yet.
+The DEM row binds on the extracted front end. It is met here on the schematic, and `signoff/front_end.toml` holds it open until the front end is drawn.
+
+The conversion at each corner, before trim:
+
+| corner | μ decoded | μ from DC VBE, ΔVBE | reading before trim | supply | time points a cycle | CPU s a cycle |
+|---|---|---|---|---|---|---|
+| tt, 27 °C | 0.437382 | 0.437381 | 26.97 °C | 79.0 µA | 1,423 | 25.7 |
+| ss_cold, 0 °C | 0.396135 | 0.395985 | −1.06 °C | 65.0 µA | 1,432 | 26.4 |
+| ff_hot, 60 °C | 0.487563 | 0.487684 | 61.07 °C | 97.6 µA | 1,398 | 24.6 |
 
 The refit of α for npn13G2 (from `front_end_sweep` at tt) gives α = 10, realised as five unit capacitors a side sampled twice against one, with A = 679.55 K and B = −270.25 °C before trim. `doc/design_notes.md` records what moved from the reference design.
 
@@ -49,24 +61,28 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and th
 
 | command | what it does |
 |---|---|
-| `make convert` | the main job: one conversion of the whole circuit at tt, printing the decoded ratio (`mu_decoded`), the ratio from the same run's VBE and ΔVBE, and the temperature it reads (`temperature_c`, before trim). At present it stops at the bench's 20-minute limit before the 128th cycle, see Status |
+| `make convert` | the main job: one conversion of the whole circuit at tt, printing the decoded ratio (`mu_decoded`), the ratio from the same run's DC VBE and ΔVBE, the temperature it reads (`temperature_c`, before trim) and the run's cost |
+| `make convert_short CYCLES=8 CORNER=tt` | a few cycles of the same, for time points and CPU seconds a cycle while designing |
+| `make tolerance_check` | the conversion deck over 19 counted cycles at reltol 1e-4 and 2e-4, compared cycle by cycle |
+| `make crossed_corners` | every block bench at the six corners of `benches/crossed_corners.toml`, outside CI |
 | `make test` | the tests of the Python measurement code |
 | `make logic_bench` | the control logic's self-checking bench in Icarus |
 | `make dem CORNER=ss_cold` | one bench at one corner (any bench of `signoff/tobel_therm.toml`) |
-| `make signoff` | every check, as CI runs it |
+| `make signoff` | every configuration in `signoff/`, as CI runs them |
 
 `.ci/run` installs what the project uses, builds the co-simulation model of the logic, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the pending list and its own wall time.
 
 ## Bench times
 
-Each bench was timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` on one core of the development machine.
+Each bench was timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` on the development machine (8 cores), with the three conversions running beside it. CPU seconds of ngspice grow by half or more when the machine is busy, so the conversion's time points are its figure to compare.
 
 | bench | time |
 |---|---|
-| conversion | not finished: 2.4 cycles took 6 minutes, so 128 cycles would take about 5 hours |
+| conversion | 56 to 59 minutes a corner, 1,398 to 1,432 time points and 24.6 to 26.4 CPU seconds a counted cycle, three corners at once; 35 minutes (15.3 s a cycle) for the same circuit with fewer simulations beside it |
 | dem | about 7.5 s a run, 40 runs for the row (20 seeds at 0 and 60 °C) |
-| bias_loop, bias_startup | 3 s and 12 s |
-| ota_loops | 110 s |
+| bias_loop, bias_startup | 2 s and 34 s |
+| ota_loops, integrator_tran | 25 s and 10 s |
+| comparator_tran, phase_gen_tran | 26 s and 10 s |
 | logic_bench | under 1 s |
 
 ## Ports
@@ -87,7 +103,7 @@ Each bench was timed with `signoff sim signoff/tobel_therm.toml BENCH --corner t
 | `circuits/` | one subcircuit a file, and the wrappers `bias`, `integrator1`, `integrator2` and `tobel_therm` |
 | `rtl/` | the control logic |
 | `benches/` | ngspice decks, and the logic's bench and co-simulation shell in `benches/logic/` |
-| `tobel/` | Python measurement code: the decoder, the readers of ngspice output, the DEM and conversion figures, the refit of α |
+| `tobel/` | Python measurement code: the decoder, the readers of ngspice output, the DEM and conversion figures, the tolerance comparison, the refit of α |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole circuit, the front end, the level shifter), the copies of the locked limits and the pending list |
 | `doc/` | block descriptions, design notes and the review of the plan |

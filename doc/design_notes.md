@@ -102,11 +102,22 @@ The blocks were redesigned for the cost of the conversion, each on its own bench
 | second circuit, 3 counted cycles | 1e-4 | 1,714 | 18.8 |
 | second circuit, 19 counted cycles | 1e-4 | 1,744 | 15.7 |
 | second circuit, 19 counted cycles | 2e-4 | 1,421 | 12.9 |
-| second circuit, 128 counted cycles | 2e-4 | 1,432 | 15.3 |
+| second circuit, 128 counted cycles, first runs | 2e-4 | 1,432 | 15.3 |
+| final circuit, 128 counted cycles | 2e-4 | 1,423 | 25.7 (with five other simulations running) |
 
 CPU seconds move by up to a quarter with the load of the machine, so the points are the figure to compare. The two 19-cycle runs are the comparison of `make tolerance_check`: identical bits, w1 within 1.8 uV and w2 within 8.1 uV at the ends of the cycles, so the conversion deck runs at reltol 2e-4. The circuit started from all nodes at 0 V at every corner without a stall.
 
 The first 128-cycle runs at tt, ss_cold and ff_hot met supply_current (79.0, 65.0 and 97.6 uA) and min_gap (158, 197 and 130 ns), with OTA outputs within 0.27 V of VCM, but missed both conversion rows: mu read 5.4e-3, 7.1e-3 and 3.8e-3 high. The frame from the co-simulated logic came one cycle before the first cycle that the analog side integrated. The logic bench in Icarus alone gives the right sequence, and in the co-simulation int_rst and frame fell and rose on the same clock edge. The bench's adc_bridge had a band from 0.5 to 0.7 V in which it reports an unknown level, so every clock edge reached Icarus as 0 to X to 1, which Verilog counts as two edges. The reset synchroniser, the cycle counter and the DEM pointer all stepped twice an edge. The bridge now switches at 0.6 V with no band, and a short co-simulation then gives the same edges as Icarus alone (int_rst falls and frame rises a cycle apart).
+
+With the logic right, the second runs read mu 3.1e-3, 2.0e-3 and 4.1e-3 low. A fit of w1's steps to the ideal loop showed the charge packets right to about 6e-4 (OTA1's finite gain, the same on both packets), and the waveforms showed why the figure was wrong: the early switches that open at the end of each phase kick VL and VR by up to 2.8 mV for about 20 ns (through integrator 2's bank, whose top plates they release), and the conversion figures read VBE and dVBE exactly at those phase ends. The specification holds the bitstream to mu from the DC VBE and dVBE, so the figures now read them 1 us before each phase ends, where the front end has settled. Read that way, the same runs give mu errors of 1.3e-6 (tt), 1.5e-4 (ss_cold) and 1.2e-4 (ff_hot), and the packets themselves did not change. The kick still reaches the integrators. It costs less than the figures above show, and it is the first thing to look at if a later change moves mu.
+
+| corner | mu_error | supply_current_ua | min_gap_ns | ota_excursion_v | points_per_cycle | cpu_s_per_cycle |
+|---|---|---|---|---|---|---|
+| tt | 1.3e-6 | 79.0 | 158.5 | 0.224 | 1,423 | 25.7 |
+| ss_cold | 1.50e-4 | 65.0 | 196.6 | 0.219 | 1,432 | 26.4 |
+| ff_hot | 1.21e-4 | 97.6 | 130.1 | 0.237 | 1,398 | 24.6 |
+
+These come from `signoff sim signoff/tobel_therm.toml conversion --corner CORNER` on the final circuit, the three corners run together with two more simulations on the machine, with the conversion figures taken again from the same waveforms after the change of reading. Each run took 56 to 59 minutes, against 15.3 s a cycle (35 minutes) for the first runs of the same circuit with fewer other simulations beside them. Short runs of one deck with the op-amp and OTA2 of before and after their offset mend, and with the bridge of before and after its fix, took 210 to 222 s each with four other simulations running, so the CPU seconds of a time point follow the load of the machine and not these changes. The time points are the figure to compare, and the bench's limit is 90 minutes a corner.
 
 ### Start-up branch not exercised by bias_startup
 
@@ -142,11 +153,13 @@ Each block whose offset enters the error budget was run with 20 fixed seeds (1 t
 | block | figure | mean | sigma | worst (seed) | budget line | verdict |
 |---|---|---|---|---|---|---|
 | unit sources | sigma(dI/I), from dem's fixed-source spread (103.4 and 107.7 uV at 0 and 60 C) divided by 1.08 nVT | | 0.40 % (0 C), 0.34 % (60 C) | | 1 % | met, 2.5 times better |
-| bias op-amp | bias_op va_minus_vb_mv | +0.12 mV | 1.44 mV | +4.01 mV (8) | 0.8 mV, 0.04 C after trim | missed, see below |
-| OTA2 | ota_ac ota2_offset_mv | -0.08 mV | 1.27 mV | +2.92 mV (11) | 2e-4 of mu at 128 cycles (about 1.1 mV) | missed, see below |
+| bias op-amp, first | bias_op va_minus_vb_mv | +0.12 mV | 1.44 mV | +4.01 mV (8) | 0.8 mV, 0.04 C after trim | missed, mended |
+| bias op-amp, mended | bias_op va_minus_vb_mv | -0.06 mV | 0.58 mV | +1.35 mV (8) | 0.8 mV, 0.04 C after trim | met |
+| OTA2, first | ota_ac ota2_offset_mv | -0.08 mV | 1.27 mV | +2.92 mV (11) | 2e-4 of mu at 128 cycles (about 1.1 mV) | missed, mended |
+| OTA2, mended | ota_ac ota2_offset_mv | -0.01 mV | 0.79 mV | +1.81 mV (11) | 2e-4 of mu at 128 cycles (about 1.1 mV) | met |
 | comparator | comparator_tran offset_mv | -2.44 mV | 8.96 mV | -19.6 mV (10) | part of the rest (0.1 C) | met, the loop shapes it |
 
 The unit sources match better than planned because their gm/I is 3.3 /V, an effective overdrive of about 0.6 V rather than 0.3 V. The DEM residue goes with the square of that mismatch, so it lands at about 0.3 uV instead of 2 uV.
 
-The op-amp's loads had a gm/I of 7.6 /V against 9.1 /V for its input pair, so their threshold mismatch reached the input almost undivided (0.9 to 1.3 mV against 0.8 to 1.1 mV from the pair). By hand, with the tt sweep of front_end_sweep and a trim at 37 C applied as a constant in 1/mu, 1.44 mV costs about 21 mK after trim and seed 8 about 56 mK, against 40 mK. OTA2's sigma costs 2.3e-4 of mu at 128 cycles against the 2e-4 line. The comparator's offset sits in front of the quantiser, so the loop shapes it: a hand run of the ideal loop's difference equations, not kept in the project, moved the largest 128-cycle error from 1.97e-4 to 2.04e-4 for a 27 mV threshold shift.
+The op-amp's loads had a gm/I of 7.6 /V against 9.1 /V for its input pair, so their threshold mismatch reached the input almost undivided (0.9 to 1.3 mV against 0.8 to 1.1 mV from the pair). By hand, with the tt sweep of front_end_sweep and a trim at 37 C applied as a constant in 1/mu, 1.44 mV costs about 21 mK after trim and seed 8 about 56 mK, against 40 mK. The loads are now stacks of three 3/10 um devices (gm/I 4.4 /V) under a 40/4 um pair (gm/I 16.2 /V), which brings the sigma to 0.58 mV (about 8.5 mK) with bias_loop still at 78.7 deg or more. OTA2's sigma cost 2.3e-4 of mu at 128 cycles against the 2e-4 line, mostly from its sinks. A pair twice as wide and sinks of 30/9.2 um bring it to 0.79 mV (1.4e-4), with every ota_loops margin at 82.5 deg or more. The length of 9.2 um keeps the output common mode within 3 mV of VCM: a first try at 8.5 um left it 9.7 mV low and cost output range, and widening instead made it worse. The comparator's offset sits in front of the quantiser, so the loop shapes it: a hand run of the ideal loop's difference equations, not kept in the project, moved the largest 128-cycle error from 1.97e-4 to 2.04e-4 for a 27 mV threshold shift.
 
