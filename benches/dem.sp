@@ -54,7 +54,9 @@ ver er 0 0
 .control
 set num_threads=1
 * The fit works on microvolts of VBE, so the operating points are solved far below the default tolerances.
-option reltol=1e-7 vntol=1e-10 abstol=1e-15
+* At these tolerances one mismatch sample's operating point did not converge (ss_cold, 60 C,
+* seed 20) until every node got 1 TOhm to ground, which moves VBE by less than 0.3 uV.
+option reltol=1e-7 vntol=1e-10 abstol=1e-15 rshunt=1e12
 save vl el vdda i(vel) i(ver)
 
 op

@@ -149,7 +149,7 @@ decks. Each case below was shown by such a run.
        corner, and stalled at any looser tolerance.
      - high
      - Six event clusters a cycle instead of 14 (a two-slot phase generator, a
-       crossbar swap and static pointer latches), 130 fewer MOS, wire loads
+       crossbar swap and static pointer latches), 109 fewer MOS (456 against 565, with the nine level shifters), wire loads
        between and inside the blocks, a tmax and KLU. A looser tolerance counts
        only after ``make tolerance_check`` shows it equal to reltol 1e-4.
      - ``conversion`` prints ``points_per_cycle`` and ``cpu_s_per_cycle``; the

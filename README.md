@@ -18,19 +18,19 @@ The whole circuit runs its 128-cycle conversion at transistor level, with the lo
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been extracted yet and no model exists yet), from the bench named in the row, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. The conversion figures come from `signoff sim signoff/tobel_therm.toml conversion --corner CORNER` on the final circuit, and the others from `signoff sim` of each bench at each corner. `signoff run` in CI repeats the same simulations.
+Every figure below comes from the schematic (no layout has been extracted yet and no model exists yet), from the bench named in the row, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. The figures come from the run of `.ci/run` on a clean clone of the final circuit (`signoff run signoff/tobel_therm.toml`, which gave the same conversion figures as `signoff sim` of each corner by hand), except the two DEM rows, which come from `signoff sim signoff/tobel_therm.toml dem --corner CORNER --samples 20` after the dem testbench got its 1 TOhm node shunts (see `doc/design_notes.md`), and the level shifter's row, from `signoff run signoff/level_shifter.toml`.
 
 | row | limit | worst | bench, where | status |
 |---|---|---|---|---|
 | 128-cycle ratio error, typical | ≤ 1.5e-3 | 1.3e-6 | conversion, tt | met |
 | 128-cycle ratio error, every corner | ≤ 2.5e-3 | 1.50e-4 (ss_cold) | conversion | met |
 | supply current at 27 °C | ≤ 160 µA | 79.0 µA | conversion, tt | met |
-| DEM residue of ΔVBE, 20 seeds | ≤ 20 µV | 0.356 µV (ss_cold) | dem, 0 and 60 °C | met (schematic) |
-| fixed-source ΔVBE spread, 20 seeds (printed beside) | stretch | σ = 103 to 110 µV | dem, 0 and 60 °C | printed |
+| DEM residue of ΔVBE, 20 seeds | ≤ 20 µV | 0.536 µV (ss_cold, 0 °C, seed 16) | dem, 0 and 60 °C | met (schematic) |
+| fixed-source ΔVBE spread, 20 seeds (printed beside) | stretch | σ = 117 to 128 µV | dem, 0 and 60 °C | printed |
 | bias loop phase margin | ≥ 55° | 78.7° (ff_hot) | bias_loop | met |
-| bias start-up to 1 % of final current | ≤ 100 µs | 26.3 µs (ss_cold, from the zero-current state) | bias_startup | met |
-| integrator 1, differential loop margin | ≥ 55° | 100.3° (ss_cold) | ota_loops | met |
-| integrator 1, common-mode loop margin | ≥ 55° | 108.1° (ff_hot) | ota_loops | met |
+| bias start-up to 1 % of final current | ≤ 100 µs | 26.3 µs (ss_cold, from the zero-current state) | bias_startup, with its start-up fault caught | met |
+| integrator 1, differential loop margin | ≥ 55° | 100.2° (ss_cold) | ota_loops | met |
+| integrator 1, common-mode loop margin | ≥ 55° | 108.0° (ff_hot) | ota_loops | met |
 | integrator 2, differential loop margin | ≥ 55° | 87.2° (ff_hot) | ota_loops | met |
 | integrator 2, common-mode loop margin | ≥ 55° | 82.5° (ff_hot) | ota_loops | met |
 | smallest margin of a control edge in its gap (project) | ≥ 50 ns | 130.1 ns (ff_hot) | conversion | met |
@@ -49,9 +49,9 @@ The conversion at each corner, before trim:
 
 | corner | μ decoded | μ from DC VBE, ΔVBE | reading before trim | supply | time points a cycle | CPU s a cycle |
 |---|---|---|---|---|---|---|
-| tt, 27 °C | 0.437382 | 0.437381 | 26.97 °C | 79.0 µA | 1,423 | 25.7 |
-| ss_cold, 0 °C | 0.396135 | 0.395985 | −1.06 °C | 65.0 µA | 1,432 | 26.4 |
-| ff_hot, 60 °C | 0.487563 | 0.487684 | 61.07 °C | 97.6 µA | 1,398 | 24.6 |
+| tt, 27 °C | 0.437382 | 0.437381 | 26.97 °C | 79.0 µA | 1,423 | 23.1 |
+| ss_cold, 0 °C | 0.396135 | 0.395985 | −1.06 °C | 65.0 µA | 1,432 | 23.8 |
+| ff_hot, 60 °C | 0.487563 | 0.487684 | 61.07 °C | 97.6 µA | 1,398 | 22.8 |
 
 The refit of α for npn13G2 (from `front_end_sweep` at tt) gives α = 10, realised as five unit capacitors a side sampled twice against one, with A = 679.55 K and B = −270.25 °C before trim. `doc/design_notes.md` records what moved from the reference design.
 
@@ -74,11 +74,11 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and th
 
 ## Bench times
 
-Each bench was timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` on the development machine (8 cores), with the three conversions running beside it. CPU seconds of ngspice grow by half or more when the machine is busy, so the conversion's time points are its figure to compare.
+The conversion's times come from the CI run named above, where the three corners ran at once on the development machine (8 cores); the others were timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` with three conversions running beside them. CPU seconds of ngspice grow by half or more when the machine is busy, so the conversion's time points are its figure to compare. The whole `.ci/run` took 3,431 s.
 
 | bench | time |
 |---|---|
-| conversion | 56 to 59 minutes a corner, 1,398 to 1,432 time points and 24.6 to 26.4 CPU seconds a counted cycle, three corners at once; 35 minutes (15.3 s a cycle) for the same circuit with fewer simulations beside it |
+| conversion | 52 to 57 minutes a corner in CI, 1,398 to 1,432 time points and 22.8 to 23.8 CPU seconds a counted cycle; the first runs of the second circuit took 35 minutes (15.3 s a cycle) with fewer simulations beside them. The first circuit needed 2,816 points and 70.4 s a cycle. |
 | dem | about 7.5 s a run, 40 runs for the row (20 seeds at 0 and 60 °C) |
 | bias_loop, bias_startup | 2 s and 34 s |
 | ota_loops, integrator_tran | 25 s and 10 s |

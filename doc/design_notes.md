@@ -94,7 +94,7 @@ The next attempt has to find the cause of that stall at ordinary tolerances (the
 
 ### Conversion, attempt 2
 
-The blocks were redesigned for the cost of the conversion, each on its own bench first (the sections above): a phase generator with two long-channel delay slots and six event clusters a cycle instead of 14, a crossbar swap in the front end with static pointer latches instead of fourteen XOR lines, bottom-plate switched banks in both integrators (finding R10), and wire loads inside and between the blocks. The whole circuit has 130 fewer MOS. The conversion bench now starts every corner from all nodes at 0 V with the supplies at their value (R12), uses KLU, and prints its time points and CPU seconds a cycle.
+The blocks were redesigned for the cost of the conversion, each on its own bench first (the sections above): a phase generator with two long-channel delay slots and six event clusters a cycle instead of 14, a crossbar swap in the front end with static pointer latches instead of fourteen XOR lines, bottom-plate switched banks in both integrators (finding R10), and wire loads inside and between the blocks. The whole circuit has 109 fewer MOS (456 against 565, with the nine level shifters). The conversion bench now starts every corner from all nodes at 0 V with the supplies at their value (R12), uses KLU, and prints its time points and CPU seconds a cycle.
 
 | run (`signoff sim`, tt) | reltol | points a counted cycle | CPU s a cycle |
 |---|---|---|---|
@@ -117,7 +117,13 @@ With the logic right, the second runs read mu 3.1e-3, 2.0e-3 and 4.1e-3 low. A f
 | ss_cold | 1.50e-4 | 65.0 | 196.6 | 0.219 | 1,432 | 26.4 |
 | ff_hot | 1.21e-4 | 97.6 | 130.1 | 0.237 | 1,398 | 24.6 |
 
-These come from `signoff sim signoff/tobel_therm.toml conversion --corner CORNER` on the final circuit, the three corners run together with two more simulations on the machine, with the conversion figures taken again from the same waveforms after the change of reading. Each run took 56 to 59 minutes, against 15.3 s a cycle (35 minutes) for the first runs of the same circuit with fewer other simulations beside them. Short runs of one deck with the op-amp and OTA2 of before and after their offset mend, and with the bridge of before and after its fix, took 210 to 222 s each with four other simulations running, so the CPU seconds of a time point follow the load of the machine and not these changes. The time points are the figure to compare, and the bench's limit is 90 minutes a corner.
+The run of `.ci/run` on a clean clone of the final circuit gave the same figures, with 22.8 to 23.8 CPU seconds a cycle and 3,431 s for the whole of CI. These come from `signoff sim signoff/tobel_therm.toml conversion --corner CORNER` on the final circuit, the three corners run together with two more simulations on the machine, with the conversion figures taken again from the same waveforms after the change of reading. Each run took 56 to 59 minutes, against 15.3 s a cycle (35 minutes) for the first runs of the same circuit with fewer other simulations beside them. Short runs of one deck with the op-amp and OTA2 of before and after their offset mend, and with the bridge of before and after its fix, took 210 to 222 s each with four other simulations running, so the CPU seconds of a time point follow the load of the machine and not these changes. The time points are the figure to compare, and the bench's limit is 90 minutes a corner.
+
+The cost target of 20 CPU seconds a counted cycle at tt is met only on a lightly loaded machine (15.3 s). With the three corners running together in CI it is 23.1 s at tt, about 52 to 57 minutes a corner, against a budget of 45. The time points a cycle halved (2,816 to 1,423), and they are held by the project row conversion_points.
+
+### DEM operating point at one mismatch sample
+
+That CI run failed in `signoff/front_end.toml` alone: the dem operating point of ss_cold, 60 C, seed 20 did not converge at the bench's tight tolerances (reltol 1e-7, vntol 1e-10, abstol 1e-15), and ngspice's transient fallback stopped with "timestep too small" in the npn13G2 self-heating. The op-amp's larger devices had changed the mismatch draws. A gmin of 1 fS instead of 1 pS made it converge but stopped two other samples, and 1,000 iterations did not help. A 1 TOhm shunt from every node to ground (rshunt) made all 120 runs of both configurations converge without the transient fallback, and it moves each VBE by less than 0.3 uV, nearly the same on both points of a step. With it the worst DEM residue is 0.536 uV (ss_cold, 0 C, seed 16) and the fixed-source spread 117 to 128 uV, from `signoff sim signoff/tobel_therm.toml dem --corner CORNER --samples 20` at each corner and `signoff run signoff/front_end.toml` (SIGNOFF OPEN, with dem_residue pending on the drawn front end). The whole of `.ci/run` has not been run again after this change.
 
 ### Start-up branch not exercised by bias_startup
 
@@ -153,6 +159,7 @@ Each block whose offset enters the error budget was run with 20 fixed seeds (1 t
 | block | figure | mean | sigma | worst (seed) | budget line | verdict |
 |---|---|---|---|---|---|---|
 | unit sources | sigma(dI/I), from dem's fixed-source spread (103.4 and 107.7 uV at 0 and 60 C) divided by 1.08 nVT | | 0.40 % (0 C), 0.34 % (60 C) | | 1 % | met, 2.5 times better |
+| unit sources, after the op-amp mend (new draws) | the same, from 120.3 and 125.6 uV | | 0.46 % (0 C), 0.39 % (60 C) | | 1 % | met |
 | bias op-amp, first | bias_op va_minus_vb_mv | +0.12 mV | 1.44 mV | +4.01 mV (8) | 0.8 mV, 0.04 C after trim | missed, mended |
 | bias op-amp, mended | bias_op va_minus_vb_mv | -0.06 mV | 0.58 mV | +1.35 mV (8) | 0.8 mV, 0.04 C after trim | met |
 | OTA2, first | ota_ac ota2_offset_mv | -0.08 mV | 1.27 mV | +2.92 mV (11) | 2e-4 of mu at 128 cycles (about 1.1 mV) | missed, mended |
