@@ -130,7 +130,8 @@ def test_excursion_before_the_conversion_is_left_out(bits):
 
 def test_cost_counts_points_of_the_counted_cycles(bits):
     data = synthetic(bits)
-    found = conversion_post.cost(data, VDDD, seconds=10.0, cycles=COUNTED)
+    _, starts, ends = conversion_post.bits_and_windows(data, VDDD, COUNTED)
+    found = conversion_post.cost(data, starts, ends, seconds=10.0)
     assert found["points_per_cycle"] == pytest.approx(PERIOD / STEP, abs=1)
     simulated = (data["time"][-1] - data["time"][0]) / PERIOD
     assert found["cpu_s_per_cycle"] == pytest.approx(10.0 / simulated, rel=1e-3)

@@ -101,13 +101,12 @@ def analysis_seconds(log):
     return seconds
 
 
-def cost(data, vddd, seconds, cycles):
+def cost(data, starts, ends, seconds):
     """Accepted time points a counted cycle, and CPU seconds a simulated clock cycle."""
     time = data["time"]
-    _, starts, ends = bits_and_windows(data, vddd, cycles)
-    period = (ends[-1] - starts[0]) / cycles
+    period = (ends[-1] - starts[0]) / ends.size
     points = np.count_nonzero((time > starts[0]) & (time <= ends[-1]))
-    return {"points_per_cycle": points / cycles, "cpu_s_per_cycle": seconds * period / (time[-1] - time[0])}
+    return {"points_per_cycle": points / ends.size, "cpu_s_per_cycle": seconds * period / (time[-1] - time[0])}
 
 
 def counted_cycles(data, vddd):
@@ -150,11 +149,12 @@ def main():
             # A shorter run asked for while designing: cost and swing only, no 128-cycle figures.
             cycles = min(CYCLES, counted_cycles(data, vddd))
             _, starts, ends = bits_and_windows(data, vddd, cycles)
-            found = {"counted_cycles": cycles} | cost(data, vddd, seconds, cycles)
+            found = {"counted_cycles": cycles} | cost(data, starts, ends, seconds)
             found["ota_excursion_v"] = excursion(data, starts[0], ends[-1])
             print(f"note: a run of {cycles} counted cycles gives no 128-cycle figures", file=sys.stderr)
         else:
-            found = figures(data, vdd, vddd) | cost(data, vddd, seconds, CYCLES)
+            _, starts, ends = bits_and_windows(data, vddd, CYCLES)
+            found = figures(data, vdd, vddd) | cost(data, starts, ends, seconds)
     except (KeyError, ValueError, SpiceOutputError) as error:
         print(f"error: conversion figures: {error}", file=sys.stderr)
         return 1

@@ -51,7 +51,8 @@ def main(argv=None):
                 raise SpiceOutputError(f"{log}: no such file")
             seconds = conversion_post.analysis_seconds(log.read_text(errors="replace"))
             cycles = min(conversion_post.CYCLES, conversion_post.counted_cycles(data, args.vddd))
-            runs.append((data, conversion_post.cost(data, args.vddd, seconds, cycles)))
+            _, starts, ends = conversion_post.bits_and_windows(data, args.vddd, cycles)
+            runs.append((data, conversion_post.cost(data, starts, ends, seconds)))
         found = compare(runs[0][0], runs[1][0], args.vddd)
     except (ValueError, SpiceOutputError) as error:
         print(f"error: tolerance comparison: {error}", file=sys.stderr)
