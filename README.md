@@ -18,7 +18,7 @@ The whole circuit runs its 128-cycle conversion at transistor level, with the lo
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been extracted yet and no model exists yet), from the bench named in the row, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. The figures come from the last run of `.ci/run` on a clean clone (`signoff run signoff/tobel_therm.toml`, which gave the same conversion figures as `signoff sim` of each corner by hand). That run ended with SIGNOFF FAIL in `signoff/front_end.toml` alone, where one mismatch sample of the dem testbench did not converge, and the dem testbench was mended after it (`doc/design_notes.md`), so the two DEM rows come from which come from `signoff sim signoff/tobel_therm.toml dem --corner CORNER --samples 20` after the dem testbench got its 1 TOhm node shunts (see `doc/design_notes.md`), and the level shifter's row, from `signoff run signoff/level_shifter.toml`.
+Every figure below comes from the schematic (no layout has been extracted yet and no model exists yet), from the bench named in the row, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. The figures come from the last run of `.ci/run` on a clean clone (`signoff run signoff/tobel_therm.toml`, which gave the same conversion figures as `signoff sim` of each corner by hand). That run ended with SIGNOFF FAIL in `signoff/front_end.toml` alone, where one mismatch sample of the dem testbench did not converge, and the dem testbench was mended after it (`doc/design_notes.md`), so the two DEM rows come from `signoff sim signoff/tobel_therm.toml dem --corner CORNER --samples 20` on the mended testbench. The level shifter's row comes from `signoff run signoff/level_shifter.toml`. The whole of `.ci/run` has not been run again since the mend.
 
 | row | limit | worst | bench, where | status |
 |---|---|---|---|---|
