@@ -148,6 +148,8 @@ The locked corners pair slow with cold and fast with hot. `benches/crossed_corne
 | integrators | integrator_tran alpha error, OTA1 and OTA2 excursion | -1.76e-4 (ff_lv_cold), 0.142 and 0.202 V | inside the linear range |
 | comparator | comparator_tran errors and delay | 0 errors, 1.86 ns (ss_hv_hot) | no wrong decision |
 
+The op-amp and OTA2 were resized after these runs (see Mismatch against the budget), so bias_loop, bias_startup, bias_op, ota_loops, ota_ac and integrator_tran were run again at the six crossed corners with `signoff sim benches/crossed_corners.toml`. Every figure still holds: bias_loop 78.8 deg at worst (ff_lv_cold), bias_startup 21.4 us at worst (fs_lv_hot, from the zero-current state), the start-up gate 1.8 to 3.5 mV, the four ota_loops margins 100.2, 107.6, 87.3 and 82.4 deg at worst, DC gains of 73.5 and 91.2 dB at worst, and in integrator_tran an alpha error of -1.80e-4 at worst (ff_lv_cold) with OTA outputs within 0.142 and 0.218 V of VCM.
+
 One case failed, in a testbench rather than a block. bias_startup stopped with "timestep too small" at sf_hv_cold (1.30 us) and ss_cold_bcs (3.96 us), in the 1x core transistor of the fast-ramp copy, with every node turning to NaN through the npn13G2 self-heating. The circuit starts at both corners whenever the run gets through, the same deck with self-heating off ran (a diagnostic only), and a 200 ns tmax stalled at another corner instead, so this is the runaway of the tool notes and not the start-up. The fast ramp is now written as 100 steps of 0.1 us, whose breakpoints hold the time step short while the core starts, and the bench then ran at all nine corners (12.5 to 14.1 us at the crossed ones, 19.8 us at ss_cold, from the zero-current state). Because such a stall moves with small changes, a later circuit change can bring it back.
 
 Two benches could not be run from the crossed configuration at first: dem was missing there (it has been added), and dem in `signoff/tobel_therm.toml` always runs its row's 20 seeds. The dem figures above come from hand copies of signoff's decks with the crossed corners' libraries, checked against signoff's own result at ff_hot, 0 C, seed 1.
