@@ -119,7 +119,7 @@ With the logic right, the second runs read mu 3.1e-3, 2.0e-3 and 4.1e-3 low. A f
 
 The run of `.ci/run` on a clean clone of the final circuit gave the same figures, with 22.8 to 23.8 CPU seconds a cycle and 3,431 s for the whole of CI. These come from `signoff sim signoff/tobel_therm.toml conversion --corner CORNER` on the final circuit, the three corners run together with two more simulations on the machine, with the conversion figures taken again from the same waveforms after the change of reading. Each run took 56 to 59 minutes, against 15.3 s a cycle (35 minutes) for the first runs of the same circuit with fewer other simulations beside them. Short runs of one deck with the op-amp and OTA2 of before and after their offset mend, and with the bridge of before and after its fix, took 210 to 222 s each with four other simulations running, so the CPU seconds of a time point follow the load of the machine and not these changes. The time points are the figure to compare, and the bench's limit is 90 minutes a corner.
 
-The cost target of 20 CPU seconds a counted cycle at tt is met only on a lightly loaded machine (15.3 s). With the three corners running together in CI it is 23.1 s at tt, about 52 to 57 minutes a corner, against a budget of 45. The time points a cycle halved (2,816 to 1,423), and they are held by the project row conversion_points.
+The cost target of 20 CPU seconds a counted cycle at tt was met by the first runs of the second circuit (15.3 s, with the three corners and a few block benches running), and the final circuit has not been timed on a quieter machine. With the three corners running together in CI it is 23.1 s at tt, about 52 to 57 minutes a corner, against a budget of 45, so that target stands unmet under CI's load. The time points a cycle halved (2,816 to 1,423), and they are held by the project row conversion_points.
 
 ### DEM operating point at one mismatch sample
 
