@@ -69,7 +69,6 @@ tolerance_check: build
 CROSSED := benches/crossed_corners.toml
 
 crossed_corners: build
-	@mkdir -p build
 	@for corner in sf_hv_cold fs_lv_hot ss_hv_hot ff_lv_cold ss_cold_bcs ff_hot_wcs; do \
 	  for bench in $(call bench_names,$(CROSSED)); do \
 	    signoff sim $(CROSSED) $$bench --corner $$corner; \

@@ -115,6 +115,20 @@ def counted_cycles(data, vddd):
     return edges.size - first
 
 
+def held_windows(data, vddd):
+    """Bits and cycle edges of as many counted cycles as the run holds, at most CYCLES."""
+    return bits_and_windows(data, vddd, min(CYCLES, counted_cycles(data, vddd)))
+
+
+def read_run(folder):
+    """The waveforms of a conversion run and the CPU seconds of its transient."""
+    data = read_wrdata(folder / "conversion.dat", COLUMNS)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise SpiceOutputError(f"{log}: no such file")
+    return data, analysis_seconds(log.read_text(errors="replace"))
+
+
 def figures(data, vdd, vddd, cycles=CYCLES):
     bits, starts, ends = bits_and_windows(data, vddd, cycles)
     vbe, dvbe = references(data, vdd, bits, starts, ends)
@@ -140,15 +154,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-        data = read_wrdata(folder / "conversion.dat", COLUMNS)
-        log = folder / "run.log"
-        if not log.is_file():
-            raise SpiceOutputError(f"{log}: no such file")
-        seconds = analysis_seconds(log.read_text(errors="replace"))
+        data, seconds = read_run(folder)
         if "SIGNOFF_CYCLES" in os.environ:
             # A shorter run asked for while designing: cost and swing only, no 128-cycle figures.
-            cycles = min(CYCLES, counted_cycles(data, vddd))
-            _, starts, ends = bits_and_windows(data, vddd, cycles)
+            _, starts, ends = held_windows(data, vddd)
+            cycles = ends.size
             found = {"counted_cycles": cycles} | cost(data, starts, ends, seconds)
             found["ota_excursion_v"] = excursion(data, starts[0], ends[-1])
             print(f"note: a run of {cycles} counted cycles gives no 128-cycle figures", file=sys.stderr)

@@ -10,13 +10,12 @@ from pathlib import Path
 import numpy as np
 
 from . import conversion_post, waveform
-from .spiceout import SpiceOutputError, read_wrdata
+from .spiceout import SpiceOutputError
 
 
 def states(data, vddd):
     """Bits, and w1 and w2 at the rising edge that ends each counted cycle."""
-    cycles = min(conversion_post.CYCLES, conversion_post.counted_cycles(data, vddd))
-    bits, _, ends = conversion_post.bits_and_windows(data, vddd, cycles)
+    bits, _, ends = conversion_post.held_windows(data, vddd)
     w1 = waveform.sample(data["time"], data["w1p"] - data["w1n"], ends)
     w2 = waveform.sample(data["time"], data["w2p"] - data["w2n"], ends)
     return bits, w1, w2
@@ -45,13 +44,8 @@ def main(argv=None):
     try:
         runs = []
         for folder in (args.tight, args.loose):
-            data = read_wrdata(folder / "conversion.dat", conversion_post.COLUMNS)
-            log = folder / "run.log"
-            if not log.is_file():
-                raise SpiceOutputError(f"{log}: no such file")
-            seconds = conversion_post.analysis_seconds(log.read_text(errors="replace"))
-            cycles = min(conversion_post.CYCLES, conversion_post.counted_cycles(data, args.vddd))
-            _, starts, ends = conversion_post.bits_and_windows(data, args.vddd, cycles)
+            data, seconds = conversion_post.read_run(folder)
+            _, starts, ends = conversion_post.held_windows(data, args.vddd)
             runs.append((data, conversion_post.cost(data, starts, ends, seconds)))
         found = compare(runs[0][0], runs[1][0], args.vddd)
     except (ValueError, SpiceOutputError) as error:
