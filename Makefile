@@ -13,11 +13,12 @@ SIM_RUNS := build/signoff/tobel_therm.sim.conversion/spec/conversion
 bench_names = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for b in tomllib.load(open('$(1)', 'rb'))['bench']))")
 BENCHES := $(call bench_names,$(CONFIG))
 
-.PHONY: all build rtl test convert convert_short tolerance_check crossed_corners signoff $(BENCHES)
+.PHONY: all build rtl layout layout_png extract test convert convert_short tolerance_check crossed_corners \
+        signoff $(BENCHES)
 
 all: build
 
-build: rtl
+build: rtl layout
 
 rtl: build/logic/tobel_therm_cosim.vvp build/logic/tobel_therm_ctrl_tb.vvp
 
@@ -29,6 +30,20 @@ build/logic/tobel_therm_ctrl_tb.vvp: $(RTL) benches/logic/tobel_therm_ctrl_tb.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -o $@ $^
 
+# The drawn front end: GDS from the klayout.db script (about a second, so always redrawn), and
+# its extracted netlist from signoff's extraction, which every bench that includes it simulates.
+GDS := build/gds/front_end.gds
+
+layout:
+	$(PYTHON) layout/front_end.py $(GDS)
+
+extract: layout
+	signoff extract signoff/front_end.toml
+
+# The committed picture of the layout (doc/plots), made from the GDS.
+layout_png: layout
+	$(PYTHON) layout/plot_layout.py $(GDS) doc/plots/front_end_layout.png 1200
+
 # self-checking bench of the control logic, in Icarus
 logic_bench: build/logic/tobel_therm_ctrl_tb.vvp
 	vvp -n $<
@@ -38,7 +53,10 @@ test:
 
 # one bench at one corner: make dem CORNER=ss_cold
 $(filter-out logic_bench,$(BENCHES)): build
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) $(SIM_FLAGS)
+
+# its device probes need the schematic's names
+front_end_sweep: SIM_FLAGS = --schematic
 
 # the main job: one conversion of the whole circuit at typical
 convert: build

@@ -86,7 +86,8 @@ set vds = [vds]
 set vdsat = [vdss]
 let source_margin = 10
 let cascode_margin = 10
-foreach k 0 1 2 3 4 5 6
+* Device probes need the schematic's names: run this bench with --schematic (make does).
+foreach k 0a 0b 1a 1b 2a 2b 3a 3b 4a 4b 5a 5b 6a 6b
   set source = n.xfe.xmu$k$model
   set cascode = n.xfe.xmc$k$model
   let margin = @$source$vds - @$source$vdsat

@@ -10,23 +10,26 @@ Tobel-Therm is a BJT temperature-sensor IP for a wearable patch SoC on IHP SG13G
                   (BS_LV)     ▲ phase_gen (P1, P2, early phases, STROBE, LATCH, SWAP, BSQ, IRST) from the shifted clock
 ```
 
-The analog blocks are hand-written SPICE subcircuits in sg13_hv MOS, one block a file in `circuits/`, with the reason for each size beside the device. The control logic is SystemVerilog in `rtl/`. The design and each block are described in `doc/blocks/`, the review of the plan in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/design_notes.md`.
+The analog blocks are hand-written SPICE subcircuits in sg13_hv MOS, one block a file in `circuits/`, with the reason for each size beside the device. The front end, whose matching makes the sensor, is also drawn: `layout/front_end.py` places and wires it from the kit's PCells with its unit sources in common centroid, and every bench simulates its extracted netlist. The control logic is SystemVerilog in `rtl/`. The design and each block are described in `doc/blocks/`, the review of the plan in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/design_notes.md`.
 
 ## Status
 
-The whole circuit runs its 128-cycle conversion at transistor level, with the logic co-simulated, at the three locked corners, and meets both conversion rows, the supply current and the project's rows on its timing margin, amplifier swing and cost. Every block also meets its rows at six crossed corners and its budget line in 20-seed mismatch runs (`doc/design_notes.md`). The drawn front end, the model of errors and noise, the logic's flow and the datasheet are not built yet. `signoff/pending` lists every open item with its reason, and CI prints it.
+The whole circuit runs its 128-cycle conversion at transistor level, with the logic co-simulated, at the three locked corners, and meets both conversion rows, the supply current and the project's rows on its timing margin, amplifier swing and cost. Every block also meets its rows at six crossed corners and its budget line in 20-seed mismatch runs (`doc/design_notes.md`). The front end is drawn, passes the kit's DRC and LVS, and meets the DEM row on its extracted netlist at every corner (`signoff/front_end.toml` ends SIGNOFF PASS). The model of errors and noise, the logic's flow and the datasheet are not built yet. `signoff/pending` lists every open item with its reason, and CI prints it.
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been extracted yet and no model exists yet), from the bench named in the row, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. The figures come from the last run of `.ci/run` on a clean clone (`signoff run signoff/tobel_therm.toml`, which gave the same conversion figures as `signoff sim` of each corner by hand). That run ended with SIGNOFF FAIL in `signoff/front_end.toml` alone, where one mismatch sample of the dem testbench did not converge, and the dem testbench was mended after it (`doc/design_notes.md`), so the two DEM rows come from `signoff sim signoff/tobel_therm.toml dem --corner CORNER --samples 20` on the mended testbench. The level shifter's row comes from `signoff run signoff/level_shifter.toml`. The whole of `.ci/run` has not been run again since the mend.
+The figures of the whole circuit below were made before the front end was drawn, so they come from the schematic of every block, from the bench named in the row, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. They come from the run of `.ci/run` on a clean clone of the commit before the dem testbench's mend (`signoff run signoff/tobel_therm.toml`, which gave the same conversion figures as `signoff sim` of each corner by hand). The rows of the front end come from its extracted layout, as said below, and the level shifter's row from `signoff run signoff/level_shifter.toml`.
 
 | row | limit | worst | bench, where | status |
 |---|---|---|---|---|
 | 128-cycle ratio error, typical | ≤ 1.5e-3 | 1.3e-6 | conversion, tt | met |
 | 128-cycle ratio error, every corner | ≤ 2.5e-3 | 1.50e-4 (ss_cold) | conversion | met |
 | supply current at 27 °C | ≤ 160 µA | 79.0 µA | conversion, tt | met |
-| DEM residue of ΔVBE, 20 seeds | ≤ 20 µV | 0.536 µV (ss_cold, 0 °C, seed 16) | dem, 0 and 60 °C | met (schematic) |
-| fixed-source ΔVBE spread, 20 seeds (printed beside) | stretch | σ = 117 to 128 µV | dem, 0 and 60 °C | printed |
+| DEM residue of ΔVBE, 20 seeds | ≤ 20 µV | 0.442 µV (ss_cold, 0 °C, seed 16) | dem on the extracted front end, 0 and 60 °C, `signoff/front_end.toml` | met (extracted layout) |
+| fixed-source ΔVBE spread, 20 seeds (printed beside) | stretch | σ = 103.6 µV (0 °C) and 114.3 µV (60 °C) at tt | dem on the extracted front end, `signoff/front_end.toml` | printed |
+| front end DRC (kit KLayout deck) | 0 errors | 0 | `signoff/front_end.toml` | met (layout) |
+| front end LVS against `circuits/front_end.spice` | match | match | `signoff/front_end.toml`, with its planted layout fault caught | met (layout) |
+| front end area (front_end_area) | recorded | 5,591.5 µm² (209.4 × 26.7 µm) | `signoff/front_end.toml` | recorded |
 | bias loop phase margin | ≥ 55° | 78.7° (ff_hot) | bias_loop | met |
 | bias start-up to 1 % of final current | ≤ 100 µs | 26.3 µs (ss_cold, from the zero-current state) | bias_startup, with its start-up fault caught | met |
 | integrator 1, differential loop margin | ≥ 55° | 100.2° (ss_cold) | ota_loops | met |
@@ -43,7 +46,7 @@ Every figure below comes from the schematic (no layout has been extracted yet an
 | outputs unknown after reset | 0 | 0 | logic_bench (RTL in Icarus) | met |
 | routing violations, setup and hold slack of the logic | 0, ≥ 0 ns | not built | stock flow | open |
 
-The DEM row binds on the extracted front end. It is met here on the schematic, and `signoff/front_end.toml` holds it open until the front end is drawn.
+The DEM rows' figures come from the extracted layout: `signoff run signoff/front_end.toml` in the work tree of the drawn front end (SIGNOFF PASS), which simulates the netlist that `signoff` extracts from build/gds/front_end.gds with capacitance only.
 
 The conversion at each corner, before trim:
 
@@ -65,12 +68,15 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and th
 | `make convert_short CYCLES=8 CORNER=tt` | a few cycles of the same, for time points and CPU seconds a cycle while designing |
 | `make tolerance_check` | the conversion deck over 19 counted cycles at reltol 1e-4 and 2e-4, compared cycle by cycle |
 | `make crossed_corners` | every block bench at the six corners of `benches/crossed_corners.toml`, outside CI |
-| `make test` | the tests of the Python measurement code |
+| `make layout` | draws the front end: build/gds/front_end.gds from `layout/front_end.py` |
+| `make extract` | the front end's extracted netlist, build/extracted/front_end.spice, from `signoff extract` |
+| `make layout_png` | renders doc/plots/front_end_layout.png from the GDS (`layout/plot_layout.py`) |
+| `make test` | the tests of the Python measurement code and of the layout scripts' bad input |
 | `make logic_bench` | the control logic's self-checking bench in Icarus |
 | `make dem CORNER=ss_cold` | one bench at one corner (any bench of `signoff/tobel_therm.toml`) |
 | `make signoff` | every configuration in `signoff/`, as CI runs them |
 
-`.ci/run` installs what the project uses, builds the co-simulation model of the logic, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the pending list and its own wall time.
+`.ci/run` installs what the project uses, builds the co-simulation model of the logic and the front end's GDS, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints the pending list and its own wall time.
 
 ## Bench times
 
@@ -79,7 +85,8 @@ The conversion's times come from the CI run named above, where the three corners
 | bench | time |
 |---|---|
 | conversion | 52 to 57 minutes a corner in CI, 1,398 to 1,432 time points and 22.8 to 23.8 CPU seconds a counted cycle; the first runs of the second circuit took 35 minutes (15.3 s a cycle) with fewer simulations beside them. The first circuit needed 2,816 points and 70.4 s a cycle. |
-| dem | about 7.5 s a run, 40 runs for the row (20 seeds at 0 and 60 °C) |
+| dem | about 7.5 s a run on the schematic; on the extracted front end 120 runs took 180 s with eight at once (`signoff/front_end.toml`, about 12 s a run) |
+| front end DRC, LVS, extraction | 14 to 16 s, 2 s and 1 to 2 s |
 | bias_loop, bias_startup | 2 s and 34 s |
 | ota_loops, integrator_tran | 25 s and 10 s |
 | comparator_tran, phase_gen_tran | 26 s and 10 s |
@@ -102,8 +109,9 @@ The conversion's times come from the CI run named above, where the three corners
 |---|---|
 | `circuits/` | one subcircuit a file, and the wrappers `bias`, `integrator1`, `integrator2` and `tobel_therm` |
 | `rtl/` | the control logic |
+| `layout/` | the klayout.db script that draws the front end, and the script that renders its picture |
 | `benches/` | ngspice decks, and the logic's bench and co-simulation shell in `benches/logic/` |
 | `tobel/` | Python measurement code: the decoder, the readers of ngspice output, the DEM and conversion figures, the tolerance comparison, the refit of α |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the whole circuit, the front end, the level shifter), the copies of the locked limits and the pending list |
-| `doc/` | block descriptions, design notes and the review of the plan |
+| `doc/` | block descriptions, design notes, the review of the plan, and in `doc/plots/` the layout's picture (made by `make layout_png`) |

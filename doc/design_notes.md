@@ -1,6 +1,6 @@
 # Design notes
 
-Each design failure met so far, with its cause and its fix. Figures name the bench and corner that made them, and all of them come from the schematic.
+Each design failure met so far, with its cause and its fix. Figures name the bench and corner that made them. They come from the schematic, except those that say they come from the extracted front end.
 
 ## Bias, comparator and phase generator
 
@@ -128,6 +128,20 @@ That CI run failed in `signoff/front_end.toml` alone: the dem operating point of
 ### Start-up branch not exercised by bias_startup
 
 With the start-up devices' gates tied to VSSA in a copy of ptat_core, bias_startup gave the same 13.8 to 14.6 us at all three corners, because the 10 us supply ramp pulls the core out of its zero state by itself. The row therefore does not show that the start-up branch works. A hand run of the bias from a forced-off state at ss_cold shows it (23 us with the branch, 212 us through leakage without it), but no row holds that yet. This is why the planted circuit fault is aimed at the bias loop's phase margin and not at the start-up branch.
+
+## Front end layout
+
+`layout/front_end.py` draws the front end (doc/blocks/front_end.md, Layout). A common centroid of seven units needs each unit in at least two pieces, so every unit is now two half branches of 1/10 um and 1/2 um in parallel, and `circuits/front_end.spice` says so. Each half draws its own threshold, so a unit's spread is that of the 2/10 um device it replaces. The block's wire estimates went with the layout: every bench that includes it simulates the extracted netlist.
+
+What failed on the way, each mended in the script:
+
+- The first kit DRC run found four kinds of error: the n-well enclosed the n-tap ring by 0.6 um against 0.62 um in thick oxide (NW.e1), the ring's corner contacts merged into bars (CntB.a1, M1.c1), and 27 Metal2 via landings of 0.32 x 0.32 um were under the 0.144 um2 minimum area (M2.d). The well now encloses the ring by 0.8 um, the sides' contacts stop short of the corners, and landings on Metal2 to Metal4 are 0.4 x 0.4 um.
+- The first LVS found the cascode drains on nets of their own: the Metal2 tracks of the channel began at the array's right edge and not under the drains' risers.
+- The second LVS found d_k shorted in pairs. In a column, row A's riser runs down to its unit's track and row B's up to its own; with the units in mirrored order, row A's track is the lower one in half the columns, so the two risers overlapped. Row B's risers now stand 0.65 um right of their drain strips, and the column pitch gained 0.38 um of field for the strap.
+
+Then `signoff run signoff/front_end.toml` ended SIGNOFF PASS: zero DRC errors in the kit's deck, LVS matched (the 44 shorted dummies dropped), capacitance-only extraction, and dem_residue at every corner on the extracted netlist, worst 0.442 uV (ss_cold, 0 C, seed 16; 120 runs from 0.109 to 0.442 uV) against 0.536 uV on the schematic before, with the fixed-source spread sigma 103.6 uV at 0 C and 114.3 uV at 60 C (tt). The planted fault (one cascode gate left off the VBPC line) fails LVS. The block measures 209.4 x 26.7 um, 5,591.5 um2 (front_end_area).
+
+The extracted front end costs the conversion time. `make convert_short CYCLES=8` at tt (five counted cycles), run at the same time on the commit before the layout and on the layout, gave 1,420.4 and 1,421.4 time points a cycle, and 44.0 and 49.1 CPU seconds a cycle (422 and 472 s for the transient): the points do not move, and each point costs 12 % more, as the device count does (456 to 514 MOS; 44 of the 58 added are the dummies, which the extracted netlist keeps with every terminal on VDDA). Dummy cascodes in the top and bottom rows could go for about 3 %, at the price of unequal neighbours for the cascodes, and were kept.
 
 ## Crossed corners
 

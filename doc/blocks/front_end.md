@@ -2,9 +2,9 @@
 
 ## Front end
 
-Each of the seven unit sources is one `sg13_hv_pmos` of 2 × 10 µm with its own 2 × 2 µm cascode, the same pair as in `ptat_core`, so every unit carries the core's branch current. The cascode drain of source k goes through one NMOS to the unit bus (S_k high) or through another to the six-unit bus (SB_k high). A source therefore only changes its bus when the pointer moves. A PMOS beside these NMOS would stay off at VBE with its body at VDDA, so each selector is a single NMOS.
+Each of the seven unit sources is two half branches in parallel, each a 1 × 10 µm `sg13_hv_pmos` with its own 1 × 2 µm cascode, so a unit has the area of the 2 × 10 µm source and 2 × 2 µm cascode of `ptat_core` and carries the core's branch current. The halves exist for the layout: they sit on either side of the array's centre (below). The cascode drain of source k goes through one NMOS to the unit bus (S_k high) or through another to the six-unit bus (SB_k high). A source therefore only changes its bus when the pointer moves. A PMOS beside these NMOS would stay off at VBE with its body at VDDA, so each selector is a single NMOS.
 
-A crossbar of four NMOS switches joins the two buses to QL and QR. With SWAP low the unit bus goes to VL and the six-unit bus to VR, and with SWAP high the two are crossed. A swap thus moves four gates on two lines (SWAP, SWAPB) instead of fourteen steering lines. We tried transmission gates here too, but their PMOS halves stay off at VBE and did not change the swap glitch on VL and VR, so they were left out. SWAP and SWAPB each carry two gates, about 4 fF without the wire. The block has 32 MOS and the two npn13G2 (the first front end had 42 MOS).
+A crossbar of four NMOS switches joins the two buses to QL and QR. With SWAP low the unit bus goes to VL and the six-unit bus to VR, and with SWAP high the two are crossed. A swap thus moves four gates on two lines (SWAP, SWAPB) instead of fourteen steering lines. We tried transmission gates here too, but their PMOS halves stay off at VBE and did not change the swap glitch on VL and VR, so they were left out. SWAP and SWAPB each carry two gates, about 4 fF without the wire. The block has 46 MOS and the two npn13G2 in the schematic (the first front end had 42 MOS, the one before the layout 32); the layout adds 44 dummy PMOS, which the extracted netlist carries with every terminal on VDDA.
 
 The sources are current outputs, so the series resistance of two switches only adds a drop and does not change the currents. At six units the selector and the crossbar drop 13 to 17 mV together (`switch_drop_mv`), of which the crossbar takes about 10 mV.
 
@@ -22,9 +22,24 @@ The worst headroom is at ss_cold (3.0 V, 0 °C) with six units through both swit
 | VL, VR | about 0.55 to 0.70 V | collector and base of QL and QR |
 | EL, ER | 0 V | emitters, joined to VSSA by their own wire at the top |
 
-The two buses (20 fF each) and the local ends of VL, VR, EL and ER carry wire estimates inside `front_end`. The lines between the blocks (S, SB, SWAP, SWAPB and the runs of VL and VR to the banks) get theirs in `tobel_therm`, and `steering_tran` adds the same values.
+The block carries no wire estimates of its own: every bench that includes it simulates the netlist extracted from its layout (capacitance only). The lines between the blocks (S, SB, SWAP, SWAPB and the runs of VL and VR to the banks) get their estimates in `tobel_therm`, and `steering_tran` adds the same values.
 
 A swap first pulls the node that is about to rise down by up to 15 mV, which is a third of the dVBE step that the swap makes anyway. We ran the front end and the steering by hand with the PTAT bias and the wire estimates of the top level (50 fF more on VL and VR, and on SWAP, SWAPB and LATCH). After a swap, VL and VR are back within 10 µV of their final values after 69 ns at tt, 72 ns at ff_hot and 110 ns at ss_cold, and within 1 µV after 200 ns at ss_cold. After a pointer move together with the return of the swap they take 38 to 48 ns. The banks of the integrators are open in the gaps, and whatever is left when the next phase closes settles with the bank attached.
+
+## Layout
+
+`layout/front_end.py` draws the block from the kit's PCells with plain klayout.db (`make layout`, build/gds/front_end.gds, not committed; `make layout_png` renders doc/plots/front_end_layout.png). It places and wires this one block:
+
+![front end layout](../plots/front_end_layout.png)
+
+- The unit-source array, in an n-well with an n-tap ring, has four rows of nine columns. A column is one half branch: the 1/10 source and its 1/2 cascode side by side, every device in the same orientation. Row A holds the halves of units 0 to 6 in columns 1 to 7 and row B those of units 6 to 0, so the two halves of unit k lie point-symmetric about the centre column and every unit's centroid is the array's centre. The end columns of rows A and B and the whole top and bottom rows are dummy half branches with gate, source and drain on VDDA, so every unit has drawn neighbours on every side.
+- VBP and VBPC run on Metal2 under the gates of rows A and B and join two Metal3 risers at the left, where they are labelled.
+- Between rows A and B a channel of seven Metal2 tracks carries d0 … d6 to the switches. Each cascode drain rises on Metal3 to its track; in row B the riser stands 0.65 µm to the right of the drain strip, because in a column the unit of row A may have the lower track.
+- The steering switches stand beside the array, one column a unit (the unit-bus switch above the channel, the six-bus switch below), then the crossbar's two columns. Their gates leave on Metal3 to the top (S_k, SWAPB, SWAP) and bottom (SB_k) edges.
+- The npn13G2 pair lies side by side in the same orientation, collector and base tied on Metal1 at the left end. VL reaches QL on Metal2, VR reaches QR on Metal4 over QL, and each emitter leaves on a Metal3 wire of its own to the bottom edge (EL, ER).
+- A p-tap ring (VSSA) surrounds the block. Every port is labelled on metal in the top cell.
+
+`signoff/front_end.toml` judges the drawn block: the kit's DRC deck, LVS against `circuits/front_end.spice` (the dummies, shorted, are dropped), capacitance-only extraction, and the DEM row on the extracted netlist at every corner, with the fixed-source spread beside it. Its area is recorded as `front_end_area`. A planted fault (a cascode gate left off the VBPC line by a slip in the script) must fail LVS.
 
 ## Level shifter
 
