@@ -143,6 +143,17 @@ Then `signoff run signoff/front_end.toml` ended SIGNOFF PASS: zero DRC errors in
 
 The extracted front end costs the conversion time. `make convert_short CYCLES=8` at tt (five counted cycles), run at the same time on the commit before the layout and on the layout, gave 1,420.4 and 1,421.4 time points a cycle, and 44.0 and 49.1 CPU seconds a cycle (422 and 472 s for the transient): the points do not move, and each point costs 12 % more, as the device count does (456 to 514 MOS; 44 of the 58 added are the dummies, which the extracted netlist keeps with every terminal on VDDA). Dummy cascodes in the top and bottom rows could go for about 3 %, at the price of unequal neighbours for the cascodes, and were kept.
 
+The first `.ci/run` on a clean clone of the drawn front end (commit ba4ca56, on the same slower machine) passed `signoff/front_end.toml` and `signoff/level_shifter.toml` (SIGNOFF PASS) and the three planted faults of the whole circuit, but ended SIGNOFF FAIL in `signoff/tobel_therm.toml`: the ss_cold conversion had not finished when the bench's 90-minute time-out stopped it, so its four rows had no value. tt and ff_hot finished, in 87.8 and 85.8 minutes (39.3 and 38.0 CPU seconds a counted cycle, against 23.1 and 22.8 in the CI run of the schematic front end on the earlier machine). The time points did not move (1,423.2 and 1,395.0 a cycle against 1,423 and 1,398), so the time-out, not the circuit, failed: this machine runs the same deck about 1.7 times slower, and the extracted front end adds 12 %. The cost of the conversion stays held by conversion_points, a count; the time-out is now 110 minutes, which fits a corner on this machine inside CI's 120 minutes. The rows that moved with the extracted front end, from that run:
+
+| corner | mu_error | supply_current_ua | min_gap_ns | ota_excursion_v | points_per_cycle |
+|---|---|---|---|---|---|
+| tt, schematic front end | 1.3e-6 | 79.0 | 158.5 | 0.224 | 1,423 |
+| tt, extracted front end | 6.40e-5 | 79.26 | 158.457 | 0.222 | 1,423.2 |
+| ff_hot, schematic front end | 1.21e-4 | 97.6 | 130.1 | 0.237 | 1,398 |
+| ff_hot, extracted front end | 1.62e-4 | 97.89 | 130.125 | 0.235 | 1,395.0 |
+
+The 128-cycle error moved by 6e-5 at tt and 4e-5 at ff_hot, against limits of 1.5e-3 and 2.5e-3. The extraction puts less on the nodes that the swap moves than the estimates did (VL 7.0 fF and VR 8.9 fF of wiring against 20 fF each, the unit and six buses 3 fF against 20 fF) and more on the cascode drains (20 to 32 fF against 7 fF), so the switch kicks on VL and VR that reach the integrators (Conversion, attempt 2) change a little. The DC ratio moved too, for another reason: a half unit of 1 um width carries about 4 % more current than the 2 um device it replaced at the same gate voltages (narrow-width effect), which raises VBE by about 1.06 mV with dVBE unchanged within 1 uV (`make front_end_sweep` at tt, 20 C: 0.62188 V and 46.279 mV against 0.620822 V and 46.2786 mV before). Mu from the DC values at tt went from 0.437381 to 0.436964, and the reading before trim from 26.97 to 26.73 C (ff_hot: 61.07 to 60.97 C), an offset that the one-point trim takes out. The supply current rose by 0.3 uA with the unit current.
+
 ## Crossed corners
 
 The locked corners pair slow with cold and fast with hot. `benches/crossed_corners.toml` holds six more that the specification's ranges allow, and `make crossed_corners` runs every block bench there with `signoff sim`, outside CI: sf at 3.6 V and 0 C (the level shifters' worst case), fs at 3.0 V and 60 C, ss at 3.6 V and 60 C, ff at 3.0 V and 0 C, and ss and ff with the passives of the opposite corner (ss_cold_bcs, ff_hot_wcs). Each bench was run once at each of them on the design of this section, one run at a time.

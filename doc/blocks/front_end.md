@@ -2,11 +2,11 @@
 
 ## Front end
 
-Each of the seven unit sources is two half branches in parallel, each a 1 × 10 µm `sg13_hv_pmos` with its own 1 × 2 µm cascode, so a unit has the area of the 2 × 10 µm source and 2 × 2 µm cascode of `ptat_core` and carries the core's branch current. The halves exist for the layout: they sit on either side of the array's centre (below). The cascode drain of source k goes through one NMOS to the unit bus (S_k high) or through another to the six-unit bus (SB_k high). A source therefore only changes its bus when the pointer moves. A PMOS beside these NMOS would stay off at VBE with its body at VDDA, so each selector is a single NMOS.
+Each of the seven unit sources is two half branches in parallel, each a 1 × 10 µm `sg13_hv_pmos` with its own 1 × 2 µm cascode, so a unit has the area of the 2 × 10 µm source and 2 × 2 µm cascode of `ptat_core`. At the same gate voltages the 1 µm wide halves carry about 4 % more than the core's branch current (their narrower width shifts the threshold), which raises VBE by about 1 mV and leaves the 1 : 6 ratio, and so dVBE, as it was. The halves exist for the layout: they sit on either side of the array's centre (below). The cascode drain of source k goes through one NMOS to the unit bus (S_k high) or through another to the six-unit bus (SB_k high). A source therefore only changes its bus when the pointer moves. A PMOS beside these NMOS would stay off at VBE with its body at VDDA, so each selector is a single NMOS.
 
 A crossbar of four NMOS switches joins the two buses to QL and QR. With SWAP low the unit bus goes to VL and the six-unit bus to VR, and with SWAP high the two are crossed. A swap thus moves four gates on two lines (SWAP, SWAPB) instead of fourteen steering lines. We tried transmission gates here too, but their PMOS halves stay off at VBE and did not change the swap glitch on VL and VR, so they were left out. SWAP and SWAPB each carry two gates, about 4 fF without the wire. The block has 46 MOS and the two npn13G2 in the schematic (the first front end had 42 MOS, the one before the layout 32); the layout adds 44 dummy PMOS, which the extracted netlist carries with every terminal on VDDA.
 
-The sources are current outputs, so the series resistance of two switches only adds a drop and does not change the currents. At six units the selector and the crossbar drop 13 to 17 mV together (`switch_drop_mv`), of which the crossbar takes about 10 mV.
+The sources are current outputs, so the series resistance of two switches only adds a drop and does not change the currents. At six units the selector and the crossbar drop 14 to 18 mV together (`switch_drop_mv`), of which the crossbar takes about 10 mV.
 
 QL and QR are npn13G2 with Nx = 8, collector tied to base. At Nx = 8 the emitter resistance is about 3.6 Ω, so the ohmic part of dVBE between one and six units is about 18 µV (23 µV with the wcs resistances). Nx = 4 would give 36 µV typical and 45 µV at wcs. A three-term fit of the `dem` points recovers this resistance (3.3 to 3.8 Ω in the tt samples) and moves the residue by at most 1 nV against the plain fit, so `tobel.dem_post` fits VBE against ln(IE) only.
 
@@ -71,29 +71,37 @@ After power-up the latches hold arbitrary values until the first LATCH pulse. S_
 
 ## Results
 
-`front_end_sweep`, pointer at source 0, fed by `bias`. VBE is QL at one unit (SWAP low) and dVBE is QL at six units (SWAP high) minus QL at one unit, both in volts.
+`front_end_sweep`, pointer at source 0, fed by `bias`, run with `--schematic` (`make front_end_sweep CORNER=...`) because it probes devices by their schematic names. VBE is QL at one unit (SWAP low) and dVBE is QL at six units (SWAP high) minus QL at one unit, both in volts. These runs have the units in halves; the earlier 2/10 µm units gave VBE about 1.06 mV lower and the same dVBE within 1 µV (0.620822 V and 0.0462786 V at tt, 20 °C).
 
 | temp (°C) | VBE tt | dVBE tt | VBE ss_cold | dVBE ss_cold | VBE ff_hot | dVBE ff_hot |
 |---|---|---|---|---|---|---|
-| 0 | 0.650739 | 0.0429766 | 0.655657 | 0.0429819 | 0.647728 | 0.0429716 |
-| 10 | 0.635827 | 0.0446249 | 0.640932 | 0.0446305 | 0.632703 | 0.0446198 |
-| 20 | 0.620822 | 0.0462786 | 0.626114 | 0.0462844 | 0.617583 | 0.0462733 |
-| 30 | 0.605724 | 0.0479376 | 0.611203 | 0.0479436 | 0.602370 | 0.0479321 |
-| 40 | 0.590533 | 0.0496019 | 0.596201 | 0.0496081 | 0.587064 | 0.0495964 |
-| 50 | 0.575251 | 0.0512716 | 0.581107 | 0.0512780 | 0.571667 | 0.0512659 |
-| 60 | 0.559878 | 0.0529467 | 0.565923 | 0.0529532 | 0.556178 | 0.0529409 |
+| 0 | 0.65182 | 0.042977 | 0.65674 | 0.042983 | 0.6488 | 0.042972 |
+| 10 | 0.63689 | 0.044626 | 0.642 | 0.044631 | 0.63376 | 0.04462 |
+| 20 | 0.62188 | 0.046279 | 0.62717 | 0.046285 | 0.61863 | 0.046274 |
+| 30 | 0.60676 | 0.047938 | 0.61224 | 0.047944 | 0.6034 | 0.047933 |
+| 40 | 0.59156 | 0.049603 | 0.59722 | 0.049609 | 0.58808 | 0.049597 |
+| 50 | 0.57626 | 0.051272 | 0.58211 | 0.051279 | 0.57267 | 0.051266 |
+| 60 | 0.56087 | 0.052947 | 0.56691 | 0.052954 | 0.55716 | 0.052941 |
 
-dVBE is 1.9 % above kT/q·ln 6, which is the emission coefficient of the model (nf = 1.018) plus the ohmic term. From the tt end points, VBE falls by 1.514 mV/K and dVBE rises by 0.166 mV/K, so a flat VBE + α·dVBE needs α of about 9.1.
+dVBE is 1.9 % above kT/q·ln 6, which is the emission coefficient of the model (nf = 1.018) plus the ohmic term. From the tt end points, VBE falls by 1.516 mV/K and dVBE rises by 0.166 mV/K, so a flat VBE + α·dVBE needs α of about 9.1.
 
 The first front end, which steered each source straight to QL or QR through transmission gates, gave the same figures within 0.03 µV except at ff_hot. There VBE is now 0.14 to 0.49 µV lower and dVBE 0.12 to 0.41 µV higher from 0 to 60 °C. The PMOS halves of the old gates leaked from their wells at VDDA into VL and VR. At 60 °C the current that reached QL beyond its own source was 19.8 pA, and it is now -0.6 pA, so the new figures are the closer ones.
 
 | corner | source_margin_v | cascode_margin_v | switch_drop_mv |
 |---|---|---|---|
-| tt | 0.264 | 1.753 | 14.6 |
-| ss_cold | 0.221 | 1.527 | 13.2 |
-| ff_hot | 0.323 | 1.947 | 17.0 |
+| tt | 0.263 | 1.752 | 15.2 |
+| ss_cold | 0.220 | 1.526 | 13.8 |
+| ff_hot | 0.323 | 1.946 | 17.6 |
 
-`dem`, 20 mismatch samples at 0 and 60 °C. The residue is the largest `dvbe_error_uv` (limit 20 µV), and the spread is the sigma of `fixed_error_uv`.
+`dem`, 20 mismatch samples at 0 and 60 °C. The residue is the largest `dvbe_error_uv` (limit 20 µV), and the spread is the sigma of `fixed_error_uv`. On the extracted layout, from `signoff run signoff/front_end.toml` in `.ci/run` on a clean clone of the commit that drew it:
+
+| corner | residue at 0 °C (µV) | residue at 60 °C (µV) | spread at 0 °C (µV) | spread at 60 °C (µV) |
+|---|---|---|---|---|
+| tt | 0.418 | 0.404 | 103.6 | 114.3 |
+| ss_cold | 0.442 | 0.421 | 105.1 | 115.7 |
+| ff_hot | 0.383 | 0.381 | 101.8 | 112.7 |
+
+An earlier schematic, with one 2/10 µm device a unit and wire estimates, from `signoff sim` at each corner at an earlier stage of the design (the last schematic runs, after the mends of the bias op-amp and OTA2, gave 0.536 µV at worst, `doc/design_notes.md`):
 
 | corner | residue at 0 °C (µV) | residue at 60 °C (µV) | spread at 0 °C (µV) | spread at 60 °C (µV) |
 |---|---|---|---|---|
