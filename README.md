@@ -18,27 +18,27 @@ The whole circuit runs its 128-cycle conversion at transistor level, with the lo
 
 ## Results
 
-The figures of the whole circuit below were made before the front end was drawn, so they come from the schematic of every block, from the bench named in the row, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. They come from the run of `.ci/run` on a clean clone of the commit before the dem testbench's mend (`signoff run signoff/tobel_therm.toml`, which gave the same conversion figures as `signoff sim` of each corner by hand). The rows of the front end come from its extracted layout, as said below, and the level shifter's row from `signoff run signoff/level_shifter.toml`.
+The figures below come from the run of `.ci/run` on a clean clone of commit af17d75 (`signoff run` on each configuration in `signoff/`), in which every bench that includes the front end simulated its extracted layout and every other block its schematic, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. That run ended SIGNOFF PASS for `signoff/front_end.toml` and `signoff/level_shifter.toml` and SIGNOFF OPEN for `signoff/tobel_therm.toml`, where only the rows of `signoff/pending` failed.
 
 | row | limit | worst | bench, where | status |
 |---|---|---|---|---|
-| 128-cycle ratio error, typical | ≤ 1.5e-3 | 1.3e-6 | conversion, tt | met |
-| 128-cycle ratio error, every corner | ≤ 2.5e-3 | 1.50e-4 (ss_cold) | conversion | met |
-| supply current at 27 °C | ≤ 160 µA | 79.0 µA | conversion, tt | met |
+| 128-cycle ratio error, typical | ≤ 1.5e-3 | 6.40e-5 | conversion, tt | met |
+| 128-cycle ratio error, every corner | ≤ 2.5e-3 | 1.62e-4 (ff_hot) | conversion | met |
+| supply current at 27 °C | ≤ 160 µA | 79.3 µA | conversion, tt | met |
 | DEM residue of ΔVBE, 20 seeds | ≤ 20 µV | 0.442 µV (ss_cold, 0 °C, seed 16) | dem on the extracted front end, 0 and 60 °C, `signoff/front_end.toml` | met (extracted layout) |
 | fixed-source ΔVBE spread, 20 seeds (printed beside) | stretch | σ = 103.6 µV (0 °C) and 114.3 µV (60 °C) at tt | dem on the extracted front end, `signoff/front_end.toml` | printed |
 | front end DRC (kit KLayout deck) | 0 errors | 0 | `signoff/front_end.toml` | met (layout) |
 | front end LVS against `circuits/front_end.spice` | match | match | `signoff/front_end.toml`, with its planted layout fault caught | met (layout) |
 | front end area (front_end_area) | recorded | 5,591.5 µm² (209.4 × 26.7 µm) | `signoff/front_end.toml` | recorded |
-| bias loop phase margin | ≥ 55° | 78.7° (ff_hot) | bias_loop | met |
-| bias start-up to 1 % of final current | ≤ 100 µs | 26.3 µs (ss_cold, from the zero-current state) | bias_startup, with its start-up fault caught | met |
+| bias loop phase margin | ≥ 55° | 78.1° (ff_hot) | bias_loop | met |
+| bias start-up to 1 % of final current | ≤ 100 µs | 25.7 µs (ss_cold, from the zero-current state) | bias_startup, with its start-up fault caught | met |
 | integrator 1, differential loop margin | ≥ 55° | 100.2° (ss_cold) | ota_loops | met |
 | integrator 1, common-mode loop margin | ≥ 55° | 108.0° (ff_hot) | ota_loops | met |
 | integrator 2, differential loop margin | ≥ 55° | 87.2° (ff_hot) | ota_loops | met |
 | integrator 2, common-mode loop margin | ≥ 55° | 82.5° (ff_hot) | ota_loops | met |
 | smallest margin of a control edge in its gap (project) | ≥ 50 ns | 130.1 ns (ff_hot) | conversion | met |
-| OTA output distance from VCM (project) | ≤ 0.45 V | 0.237 V (ff_hot) | conversion | met |
-| time points a counted cycle (project) | ≤ 1,600 | 1,432 (ss_cold) | conversion | met |
+| OTA output distance from VCM (project) | ≤ 0.45 V | 0.235 V (ff_hot) | conversion | met |
+| time points a counted cycle (project) | ≤ 1,600 | 1,429 (ss_cold) | conversion | met |
 | level shifter at sf, 3.6 V from 1.08 V, 0 °C: flips, delays (project) | flips, ≤ 20 ns | 2.71 ns | level_shifter_tran, `signoff/level_shifter.toml` | met |
 | temperature error after trim at 37 °C | ±1.0 °C | not built | model | open |
 | model against transistors, 128-cycle ratio | ≤ 1e-3 | not built | conversion and model | open |
@@ -46,15 +46,15 @@ The figures of the whole circuit below were made before the front end was drawn,
 | outputs unknown after reset | 0 | 0 | logic_bench (RTL in Icarus) | met |
 | routing violations, setup and hold slack of the logic | 0, ≥ 0 ns | not built | stock flow | open |
 
-The DEM rows' figures come from the extracted layout: `signoff run signoff/front_end.toml` in the work tree of the drawn front end (SIGNOFF PASS), which simulates the netlist that `signoff` extracts from build/gds/front_end.gds with capacitance only.
+The DEM rows' figures come from the extracted layout: `signoff run signoff/front_end.toml` in that CI run (SIGNOFF PASS), which simulates the netlist that `signoff` extracts from build/gds/front_end.gds with capacitance only. The conversion rows moved a little when the front end was drawn (1.3e-6 to 6.4e-5 at tt, 1.21e-4 to 1.62e-4 at ff_hot, 1.50e-4 to 6.6e-5 at ss_cold); doc/design_notes.md says why.
 
 The conversion at each corner, before trim:
 
 | corner | μ decoded | μ from DC VBE, ΔVBE | reading before trim | supply | time points a cycle | CPU s a cycle |
 |---|---|---|---|---|---|---|
-| tt, 27 °C | 0.437382 | 0.437381 | 26.97 °C | 79.0 µA | 1,423 | 23.1 |
-| ss_cold, 0 °C | 0.396135 | 0.395985 | −1.06 °C | 65.0 µA | 1,432 | 23.8 |
-| ff_hot, 60 °C | 0.487563 | 0.487684 | 61.07 °C | 97.6 µA | 1,398 | 22.8 |
+| tt, 27 °C | 0.437028 | 0.436964 | 26.73 °C | 79.3 µA | 1,423 | 47.4 |
+| ss_cold, 0 °C | 0.395663 | 0.395596 | −1.38 °C | 65.3 µA | 1,429 | 48.2 |
+| ff_hot, 60 °C | 0.487406 | 0.487244 | 60.97 °C | 97.9 µA | 1,395 | 46.0 |
 
 The refit of α for npn13G2 (from `front_end_sweep` at tt) gives α = 10, realised as five unit capacitors a side sampled twice against one, with A = 679.55 K and B = −270.25 °C before trim. `doc/design_notes.md` records what moved from the reference design.
 
@@ -80,11 +80,11 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and th
 
 ## Bench times
 
-The conversion's times come from the CI run named above, where the three corners ran at once on the development machine (8 cores); the others were timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` with three conversions running beside them. CPU seconds of ngspice grow by half or more when the machine is busy, so the conversion's time points are its figure to compare. The whole `.ci/run` took 3,431 s.
+The conversion's times come from the CI run named above, where the three corners ran at once on an 8-core machine that runs the same deck about 1.7 to 2 times slower than the one of the earlier runs (doc/design_notes.md, Front end layout); the others were timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` on the earlier machine with three conversions running beside them. CPU seconds of ngspice follow the machine and its load, so the conversion's time points are its figure to compare. The whole `.ci/run` took 6,977 s, against 3,431 s for the schematic front end on the earlier machine.
 
 | bench | time |
 |---|---|
-| conversion | 52 to 57 minutes a corner in CI, 1,398 to 1,432 time points and 22.8 to 23.8 CPU seconds a counted cycle; the first runs of the second circuit took 35 minutes (15.3 s a cycle) with fewer simulations beside them. The first circuit needed 2,816 points and 70.4 s a cycle. |
+| conversion | 104 to 109 minutes a corner in that CI run (46.0 to 48.2 CPU seconds and 1,395 to 1,429 time points a counted cycle; the bench's time-out is 110 minutes). With the schematic front end on the earlier machine it took 52 to 57 minutes in CI (22.8 to 23.8 s a cycle), and the first circuit needed 2,816 points and 70.4 s a cycle. |
 | dem | about 7.5 s a run on the schematic; on the extracted front end 120 runs took 180 s with eight at once (`signoff/front_end.toml`, about 12 s a run) |
 | front end DRC, LVS, extraction | 14 to 16 s, 2 s and 1 to 2 s |
 | bias_loop, bias_startup | 2 s and 34 s |

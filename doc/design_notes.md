@@ -152,7 +152,9 @@ The first `.ci/run` on a clean clone of the drawn front end (commit ba4ca56, on 
 | ff_hot, schematic front end | 1.21e-4 | 97.6 | 130.1 | 0.237 | 1,398 |
 | ff_hot, extracted front end | 1.62e-4 | 97.89 | 130.125 | 0.235 | 1,395.0 |
 
-The 128-cycle error moved by 6e-5 at tt and 4e-5 at ff_hot, against limits of 1.5e-3 and 2.5e-3. The extraction puts less on the nodes that the swap moves than the estimates did (VL 7.0 fF and VR 8.9 fF of wiring against 20 fF each, the unit and six buses 3 fF against 20 fF) and more on the cascode drains (20 to 32 fF against 7 fF), so the switch kicks on VL and VR that reach the integrators (Conversion, attempt 2) change a little. The DC ratio moved too, for another reason: a half unit of 1 um width carries about 4 % more current than the 2 um device it replaced at the same gate voltages (narrow-width effect), which raises VBE by about 1.06 mV with dVBE unchanged within 1 uV (`make front_end_sweep` at tt, 20 C: 0.62188 V and 46.279 mV against 0.620822 V and 46.2786 mV before). Mu from the DC values at tt went from 0.437381 to 0.436964, and the reading before trim from 26.97 to 26.73 C (ff_hot: 61.07 to 60.97 C), an offset that the one-point trim takes out. The supply current rose by 0.3 uA with the unit current.
+The second `.ci/run` on a clean clone (commit af17d75, with the 110-minute time-out) passed: SIGNOFF PASS for the front end and the level shifter, SIGNOFF OPEN for the whole circuit with only the pending rows failing, 6,977 s in all. The machine was slower again than in the first run: the conversion took 104, 107 and 109 minutes at ff_hot, tt and ss_cold (46.0, 47.4 and 48.2 CPU seconds a counted cycle), with the same time points, so ss_cold finished 1 minute inside the time-out. ss_cold, from that run: mu_error 6.63e-5 (1.50e-4 with the schematic front end), supply 65.27 uA, min_gap 196.625 ns, ota_excursion 0.219 V, 1,428.6 points a cycle; tt and ff_hot repeated the first run's figures to the printed digit.
+
+The 128-cycle error moved by 6e-5 at tt, 4e-5 at ff_hot and -8e-5 at ss_cold, against limits of 1.5e-3 and 2.5e-3. The extraction puts less on the nodes that the swap moves than the estimates did (VL 7.0 fF and VR 8.9 fF of wiring against 20 fF each, the unit and six buses 3 fF against 20 fF) and more on the cascode drains (20 to 32 fF against 7 fF), so the switch kicks on VL and VR that reach the integrators (Conversion, attempt 2) change a little. The DC ratio moved too, for another reason: a half unit of 1 um width carries about 4 % more current than the 2 um device it replaced at the same gate voltages (narrow-width effect), which raises VBE by about 1.06 mV with dVBE unchanged within 1 uV (`make front_end_sweep` at tt, 20 C: 0.62188 V and 46.279 mV against 0.620822 V and 46.2786 mV before). Mu from the DC values at tt went from 0.437381 to 0.436964, and the reading before trim from 26.97 to 26.73 C (ff_hot: 61.07 to 60.97 C), an offset that the one-point trim takes out. The supply current rose by 0.3 uA with the unit current.
 
 ## Crossed corners
 
