@@ -292,16 +292,13 @@ def switch(dr, x, y, w, upper, s_offset=0.0):
     s_offset moves the source's via stack right along a Metal1 strap.
     Returns (source stack point, drain stack point, gate point)."""
     t = db.Trans(1, True, u(x), u(y)) if upper else db.Trans(3, False, u(x), u(y))
-    mos(dr, "nmosHV", w, L_SW, t)
+    (sx, sy), _, gate = mos(dr, "nmosHV", w, L_SW, t)
     sign = 1 if upper else -1
-    cx = x + w / 2
     # drain strap: from the drain strip to its landing beyond the channel end
-    dr.rect(M1, cx - PAD / 2, y + sign * (L_SW + 0.45), cx + PAD / 2, y + sign * (D_OUT + PAD / 2))
-    src = (cx + s_offset, y + sign * 0.15)
+    dr.rect(M1, sx - PAD / 2, y + sign * (L_SW + 0.45), sx + PAD / 2, y + sign * (D_OUT + PAD / 2))
     if s_offset:
-        dr.rect(M1, cx, src[1] - PAD / 2, src[0] + PAD / 2, src[1] + PAD / 2)
-    gate = (x - 0.38, y + sign * (0.34 + L_SW / 2))
-    return src, (cx, y + sign * D_OUT), gate
+        dr.rect(M1, sx, sy - PAD / 2, sx + s_offset + PAD / 2, sy + PAD / 2)
+    return (sx + s_offset, sy), (sx, y + sign * D_OUT), gate
 
 
 def draw_switches(dr, geo, top_y, bot_y):
@@ -346,8 +343,8 @@ def draw_switches(dr, geo, top_y, bot_y):
     dr.hwire(M2, xs[0] + W_SEL / 2, xs[8] + W_SWAP / 2, y_dn - D_OUT)
     # thick gate oxide over the whole switch field
     dr.rect(TGO, xs[0] - 1.3, y_dn - D_OUT - 0.8, xs[8] + 2.4, y_up + D_OUT + 0.8)
-    return dict(xs=xs, y_vl=y_vl, y_vr=y_vr, x_vl0=xs[7] + W_SWAP / 2,
-                x_vr0=xs[7] + W_SWAP / 2, right=xs[8] + 2.4), labels
+    # VL and VR leave the crossbar from its first column's risers
+    return dict(y_vl=y_vl, y_vr=y_vr, x_cross=xs[7] + W_SWAP / 2, right=xs[8] + 2.4), labels
 
 
 # ---------------------------------------------------------------------------------------------
@@ -379,12 +376,12 @@ def draw_npns(dr, sw, bot_y):
     bar_r, e_r = npn(dr, x_r, y)
     labels = []
     # VL on Metal2 straight to the left transistor's diode bar
-    dr.hwire(M2, sw["x_vl0"], bar_l, sw["y_vl"])
+    dr.hwire(M2, sw["x_cross"], bar_l, sw["y_vl"])
     dr.via(bar_l, sw["y_vl"], M1, M2)
     labels.append((M2, "VL", sw["right"] + 0.8, sw["y_vl"]))
     # VR on Metal2 to a riser, then on Metal4 over the left transistor to the right one's bar
     x_up = sw["right"] + 0.8
-    dr.hwire(M2, sw["x_vr0"], x_up, sw["y_vr"])
+    dr.hwire(M2, sw["x_cross"], x_up, sw["y_vr"])
     dr.stack(x_up, sw["y_vr"], M4)
     dr.hwire(M4, x_up, bar_r, sw["y_vr"])
     dr.stack(bar_r, sw["y_vr"], M4)
@@ -419,19 +416,17 @@ def draw_block(dr):
                (M3, "VBPC", geo["x_vbpc"], geo["y_b"] - 1.0)]
     for metal, text, x, y in labels:
         dr.label(metal, text, x, y)
-    return dict(box=(x0, y0, x1, y1))
 
 
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: front_end.py OUT.gds")
     dr = Drawing("front_end")
-    geo = draw_block(dr)
+    draw_block(dr)
     out = argv[1]
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     dr.ly.write(out)
     print("wrote %s" % out)
-    return geo
 
 
 if __name__ == "__main__":
