@@ -14,7 +14,7 @@ bench_names = $(shell $(PYTHON) -c "import tomllib; print(' '.join(b['name'] for
 BENCHES := $(call bench_names,$(CONFIG))
 
 .PHONY: all build rtl layout layout_png extract test convert convert_short tolerance_check crossed_corners \
-        signoff $(BENCHES)
+        logic_flow datasheet_plots signoff $(BENCHES)
 
 all: build
 
@@ -48,11 +48,19 @@ layout_png: layout
 logic_bench: build/logic/tobel_therm_ctrl_tb.vvp
 	vvp -n $<
 
+# the control logic through the kit's stock OpenROAD flow, timed at slow and fast
+logic_flow:
+	$(PYTHON) flow/run.py
+
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The datasheet's curves (doc/plots), from the model and dem runs of `make signoff`.
+datasheet_plots:
+	$(PYTHON) -m tobel.datasheet_plots build/signoff/tobel_therm/spec/model build/signoff/front_end/spec/dem doc/plots
+
 # one bench at one corner: make dem CORNER=ss_cold
-$(filter-out logic_bench,$(BENCHES)): build
+$(filter-out logic_bench logic_flow,$(BENCHES)): build
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(SIM_FLAGS)
 
 # its device probes need the schematic's names

@@ -28,8 +28,7 @@ Where the covering run is not built yet, the row says so, and the item stands in
        rising-edge gap, and the logic presents the next pointer half a cycle
        early.
      - ``conversion`` prints ``min_gap_ns``, the smallest margin between a control
-       edge and the phase switches, held by the project's row ``min_gap``. That
-       bench has not finished yet, so the row is pending. At block level,
+       edge and the phase switches, held by the project's row ``min_gap``. At block level,
        ``phase_gen_tran`` prints the smallest gap between any two ordered events
        of the phase generator.
    * - R2
@@ -51,8 +50,8 @@ Where the covering run is not built yet, the row says so, and the item stands in
        the stretch noise row would read about 30 mK.
      - medium
      - Integrator 1's unit capacitor is about 400 fF (16 x 16 um).
-     - The stretch row ``conversion_noise`` of the model. The model is not built
-       yet.
+     - The stretch row ``conversion_noise`` of the model: 14.3 to 16.4 mK at the
+       three corners, 20 samples each.
    * - R5
      - No locked corner holds the level shifters' worst case (sf, 3.6 V from a
        1.08 V input, 0 C), where a stuck shifter freezes a pointer, clock or reset
@@ -83,8 +82,10 @@ Where the covering run is not built yet, the row says so, and the item stands in
      - low
      - The budget carries it, and integrator 2 gets correlated double sampling if a
        sample misses.
-     - The conversion rows now. The model, which takes the offset from each
-       sample, is not built yet.
+     - The conversion rows, and ``model``, which measures OTA2's offset in each
+       sample and carries it through the full conversions. Counted on the
+       circuit's capacitors, the offset costs 0.27 Vos at 128 cycles rather than
+       0.18 Vos (doc/design_notes.md, Model of errors and noise).
    * - R9
      - The quantisation figures were slightly optimistic (2.15e-4 at 128 cycles).
      - low

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import decode, reading, waveform
+from . import decode, model, reading, waveform
 from .spiceout import SpiceOutputError, read_wrdata
 from .worst import worst
 
@@ -129,17 +129,28 @@ def read_run(folder):
     return data, analysis_seconds(log.read_text(errors="replace"))
 
 
+def model_ratio(vbe, dvbe, cycles=CYCLES):
+    """The model's ratio of a conversion of this many cycles at the run's own VBE and dVBE.
+
+    The run measures no other non-ideality, so the model's loop is the ideal one at reading.ALPHA.
+    """
+    return model.conversion(model.Parameters.ideal(vbe, dvbe), vbe, dvbe, cycles)
+
+
 def figures(data, vdd, vddd, cycles=CYCLES):
     bits, starts, ends = bits_and_windows(data, vddd, cycles)
     vbe, dvbe = references(data, vdd, bits, starts, ends)
     mu_reference = decode.mu_of(vbe, dvbe, reading.ALPHA)
     mu_decoded = decode.decode(bits)
+    mu_model = model_ratio(vbe, dvbe, cycles)
     window = (data["time"] >= starts[0]) & (data["time"] <= ends[-1])
     current = -np.trapezoid(data["idd"][window], data["time"][window]) / (ends[-1] - starts[0])
     return {
         "mu_decoded": mu_decoded,
         "mu_reference": mu_reference,
         "mu_error": abs(mu_decoded - mu_reference),
+        "mu_model": mu_model,
+        "model_delta": abs(mu_decoded - mu_model),
         "temperature_c": reading.temperature(mu_decoded),
         "vbe_v": vbe,
         "dvbe_mv": dvbe * 1e3,

@@ -6,8 +6,8 @@ python3 -m tobel.fit on that run's log.
 """
 
 ALPHA = 10
-A = 679.55
-B = -270.25
+A = 679.91
+B = -270.12
 
 
 def temperature(mu):

@@ -1,0 +1,52 @@
+"""The model bench: block runs of one mismatch sample at one corner, then the model's conversions, trim and noise."""
+
+import csv
+import math
+import os
+import sys
+from pathlib import Path
+
+from . import model, model_blocks
+from .spiceout import SpiceOutputError
+
+CURVE_FILE = "model_curve.csv"
+
+
+def write_curve(path, curve):
+    """The sample's reading error over temperature, before and after trim, for the datasheet's plot."""
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["temperature_c", "error_before_trim_c", "error_after_trim_c"])
+        for row in zip(curve["temperature_c"], curve["error_before_trim_c"], curve["error_after_trim_c"]):
+            writer.writerow([f"{value:.6g}" for value in row])
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        print(f"error: model bench: {missing.args[0]} is not set; signoff runs this bench", file=sys.stderr)
+        return 2
+
+    try:
+        blocks = model_blocks.measure(folder, header, netlist, Path.cwd())
+        parameters = model.Parameters.from_blocks(blocks)
+        figures, curve = model.summary(parameters)
+    except (OSError, ValueError, SpiceOutputError) as error:
+        print(f"error: model bench: {error}", file=sys.stderr)
+        return 1
+    bad = [name for name, value in figures.items() if not math.isfinite(value)]
+    if bad:
+        print(f"error: model bench: no finite value for {', '.join(bad)}", file=sys.stderr)
+        return 1
+
+    write_curve(folder / CURVE_FILE, curve)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -60,6 +60,8 @@ The reference design (Design of a High Precision Temperature Sensor, sections 2.
 
 So α moved from 12 to 10, realised with whole unit capacitors (five a side on the ΔVBE bank, sampled twice, against one for VBE), A from 665.33 to 679.55 and B from −277.77 to −270.25 °C. The 43 mK of curvature at α = 10 fits the plan's 0.07 °C. The sweep has seven points only, so the curvature figures are coarse.
 
+When the front end was drawn, each unit became two 1 um halves (Front end layout), which moved the sweep a little. `python3 -m tobel.fit` on `signoff sim signoff/tobel_therm.toml front_end_sweep --corner tt --schematic` of the drawn circuit gives A = 679.91 K and B = −270.12 °C at α = 10 (best α 10.61), and `tobel/reading.py` now holds these. On the model bench at tt without mismatch the worst error after trim is 0.080 °C with them, against 0.119 °C with the old pair in a first hand run of the model on the seven-point sweep.
+
 ## Whole circuit
 
 ### Conversion, attempt 1
@@ -199,3 +201,26 @@ The unit sources match better than planned because their gm/I is 3.3 /V, an effe
 
 The op-amp's loads had a gm/I of 7.6 /V against 9.1 /V for its input pair, so their threshold mismatch reached the input almost undivided (0.9 to 1.3 mV against 0.8 to 1.1 mV from the pair). By hand, with the tt sweep of front_end_sweep and a trim at 37 C applied as a constant in 1/mu, 1.44 mV costs about 21 mK after trim and seed 8 about 56 mK, against 40 mK. The loads are now stacks of three 3/10 um devices (gm/I 4.4 /V) under a 40/4 um pair (gm/I 16.2 /V), which brings the sigma to 0.58 mV (about 8.5 mK) with bias_loop still at 78.7 deg or more. OTA2's sigma cost 2.3e-4 of mu at 128 cycles against the 2e-4 line, mostly from its sinks. A pair twice as wide and sinks of 30/9.2 um bring it to 0.79 mV (1.4e-4), with every ota_loops margin at 82.5 deg or more. The length of 9.2 um keeps the output common mode within 3 mV of VCM: a first try at 8.5 um left it 9.7 mV low and cost output range, and widening instead made it worse. The comparator's offset sits in front of the quantiser, so the loop shapes it: a hand run of the ideal loop's difference equations, not kept in the project, moved the largest 128-cycle error from 1.97e-4 to 2.04e-4 for a 27 mV threshold shift.
 
+
+## Model of errors and noise
+
+`model` runs, for each corner and mismatch sample, one ngspice process with three circuits (`benches/model_blocks.sp`): the bias and the extracted front end swept over 0 to 60 °C in 5 °C steps for every pointer with the crossbar straight and crossed, and `.noise` of the packets under the banks' load; integrator 1's banks and both OTAs at 10 Hz; and a bisection of the comparator's offset. `tobel/model.py` then runs 800-cycle conversions of the loop's difference equations at every temperature, with the measured α, OTA gains and offsets, trims at 37 °C and estimates the noise. A sample takes 17.6 to 26 CPU seconds alone and up to 34 s with other runs on the machine, against the plan's 30 s.
+
+With 20 samples at each corner (`signoff sim signoff/tobel_therm.toml model --corner C`), the worst error after trim is 0.121 °C at tt, 0.127 °C at ss_cold and 0.120 °C at ff_hot, and up to 3.2 °C before trim. The noise estimate is 14.3 to 16.4 mK. The planted fault `vbe_cap_size` (the VBE unit of integrator 1 drawn 16 × 20 µm) reads α = 8.005 and 7.79 °C after trim at tt.
+
+What went wrong on the way:
+
+- Integrator 2's offset was first taken with the convention of `tobel.decode.modulate`, w2 += k2·Vos a cycle. Counting the charge on the circuit's capacitors gives something else. OTA2's summing nodes sit at its offset and take 3 w1 units in φ1 and 12 units in φ2 from VCM against 6 integrating units, so a cycle adds −2.5·Vos to w2. That costs −0.27·Vos in μ at 128 cycles and −0.045·Vos at 800, not the plan's 0.18·Vos. OTA2's 0.79 mV σ (Mismatch against the budget) is then worth about 2.1e-4 at 128 cycles, just over its 2e-4 budget line. The conversion rows stand at 6.4e-5 to 1.6e-4 against 1.5e-3 and 2.5e-3, and the model carries the offset from each sample, so OTA2 was left as it is.
+- In one tt sample the DC sweeps settled on a bias point with about 3 % less current and gave a ΔVBE 1.3 mV low, with no error printed. A 1 TΩ shunt on every node (`rshunt`, as in `dem`) removes it. The deck also fails when the total emitter current differs between its 14 sweeps by more than 2e-5 (the worst seen since is 5.6e-8). `front_end_sweep` has the same tolerances without the shunt and runs without mismatch only.
+- The comparator's bisection stopped with "timestep too small" at the strobe edge of one tt sample. Gear integration with 0.2 ns steps flipped a nearly balanced decision, whose latch regenerates in about 100 ps. The step is now held to 40 ps in 10 ns runs. Over 4,140 stand-alone transients it did not stall again, against one stall in 2,520 before. That is a count, not a proof.
+- ngspice draws the mismatch again from the seed of every circuit that sets one, so the second and third circuits would have had the first one's draws. They include the header without its seed line, so their draws carry on from the first circuit's.
+
+`model_delta` is the conversion bench's own figure: the model's ideal loop at `tobel.reading.ALPHA` on the same run's VBE and ΔVBE, against the transistors' 128-cycle ratio. On the waveforms of the af17d75 CI run it gives the same 128 bits as the transistors at every corner, so model_delta is 0. The run measures no other non-ideality for the model to take.
+
+## Control logic flow
+
+`flow/run.py` takes `rtl/tobel_therm_ctrl.sv` through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`) and times the routed design in OpenSTA with the slow and the fast Liberty, each with a 0.95 and 1.05 derate. `make logic_flow` takes about two and a half minutes. The block has 133 cells (2,313 µm², of which 591 µm² is repair buffering) in a 71.5 × 68.0 µm core. It routes with no violation, and the worst slacks are 37,497.5 ns for setup (slow) and 0.226 ns for hold (fast).
+
+- With HOLD_SLACK_MARGIN 0.1 the fast corner's hold slack came out at 0.087 ns after extraction, 13 ps under the margin the flow had repaired to. At 0.2 it is 0.226 ns, for 24 more buffers.
+- The slacks were first printed with four decimals, so a small negative slack would have read −0.0000 and passed. They are printed with six significant digits.
+- The flow's own DRC, run by hand, reports 15 density and fill errors on the block, which has no metal fill. No row judges them.
