@@ -18,7 +18,7 @@ The whole circuit runs its 128-cycle conversion at transistor level, with the lo
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit af17d75 (`signoff run` on each configuration in `signoff/`), in which every bench that includes the front end simulated its extracted layout and every other block its schematic, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. That run ended SIGNOFF PASS for `signoff/front_end.toml` and `signoff/level_shifter.toml` and SIGNOFF OPEN for `signoff/tobel_therm.toml`, where only the rows of `signoff/pending` failed.
+The figures below come from the run of `.ci/run` on a clean clone of commit 87a9120 (`signoff run` on each configuration in `signoff/`), in which every bench that includes the front end simulated its extracted layout and every other block its schematic, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. That run exited 0 with SIGNOFF PASS for each of `signoff/tobel_therm.toml`, `signoff/front_end.toml` and `signoff/level_shifter.toml`, every planted fault caught.
 
 | row | limit | worst | bench, where | status |
 |---|---|---|---|---|
@@ -40,25 +40,25 @@ The figures below come from the run of `.ci/run` on a clean clone of commit af17
 | OTA output distance from VCM (project) | ≤ 0.45 V | 0.235 V (ff_hot) | conversion | met |
 | time points a counted cycle (project) | ≤ 1,600 | 1,429 (ss_cold) | conversion | met |
 | level shifter at sf, 3.6 V from 1.08 V, 0 °C: flips, delays (project) | flips, ≤ 20 ns | 2.71 ns | level_shifter_tran, `signoff/level_shifter.toml` | met |
-| temperature error after trim at 37 °C, 20 seeds | ±1.0 °C (stretch ±0.3 °C) | 0.127 °C (ss_cold, seed 2) | model (run A below) | met, stretch met |
-| conversion noise, 1σ, estimate | stretch 20 mK | 16.4 mK (ff_hot) | model (run A below) | stretch met |
-| model against transistors, 128-cycle ratio | ≤ 1e-3 | 0 | conversion's post on the same run's VBE and ΔVBE (run C below) | met |
+| temperature error after trim at 37 °C, 20 seeds | ±1.0 °C (stretch ±0.3 °C) | 0.127 °C (ss_cold, seed 2) | model | met, stretch met |
+| conversion noise, 1σ, estimate | stretch 20 mK | 16.4 mK (ff_hot) | model | stretch met |
+| model against transistors, 128-cycle ratio | ≤ 1e-3 | 0 | conversion's post, the model on the same run's VBE and ΔVBE | met |
 | control logic bench failures | 0 | 0 | logic_bench (RTL in Icarus) | met |
 | outputs unknown after reset | 0 | 0 | logic_bench (RTL in Icarus) | met |
-| routing violations of the logic | 0 | 0 | logic_flow, stock flow (run D below) | met |
-| worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 37,497.5 ns (slow), 0.226 ns (fast) | logic_flow (run D below) | met |
+| routing violations of the logic | 0 | 0 | logic_flow, stock flow | met |
+| worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 37,497.5 ns (slow), 0.226 ns (fast) | logic_flow | met |
 
-The model and logic rows are new since that run and come from runs on the work tree of the commit that added them: A is `signoff sim signoff/tobel_therm.toml model --corner C` with 20 samples at each corner, C is `python3 -m tobel.conversion_post` on that CI run's conversion waveforms, and D is `make logic_flow`. `doc/datasheet.md` gives every row with its least, typical and greatest value. The DEM rows' figures come from the extracted layout: `signoff run signoff/front_end.toml` in that CI run (SIGNOFF PASS), which simulates the netlist that `signoff` extracts from build/gds/front_end.gds with capacitance only. The conversion rows moved a little when the front end was drawn (1.3e-6 to 6.4e-5 at tt, 1.21e-4 to 1.62e-4 at ff_hot, 1.50e-4 to 6.6e-5 at ss_cold); doc/design_notes.md says why.
+The model's rows come from the `model` bench of the same run, 20 samples at each corner, with the planted fault `vbe_cap_size` reading 7.73 to 7.84 °C. `doc/datasheet.md` gives every row with its least, typical and greatest value. The DEM rows' figures come from the extracted layout: `signoff run signoff/front_end.toml` in that CI run (SIGNOFF PASS), which simulates the netlist that `signoff` extracts from build/gds/front_end.gds with capacitance only. The conversion rows moved a little when the front end was drawn (1.3e-6 to 6.4e-5 at tt, 1.21e-4 to 1.62e-4 at ff_hot, 1.50e-4 to 6.6e-5 at ss_cold); doc/design_notes.md says why.
 
 The conversion at each corner, before trim:
 
 | corner | μ decoded | μ from DC VBE, ΔVBE | reading before trim | supply | time points a cycle | CPU s a cycle |
 |---|---|---|---|---|---|---|
-| tt, 27 °C | 0.437028 | 0.436964 | 26.73 °C | 79.3 µA | 1,423 | 47.4 |
-| ss_cold, 0 °C | 0.395663 | 0.395596 | −1.38 °C | 65.3 µA | 1,429 | 48.2 |
-| ff_hot, 60 °C | 0.487406 | 0.487244 | 60.97 °C | 97.9 µA | 1,395 | 46.0 |
+| tt, 27 °C | 0.437028 | 0.436964 | 27.02 °C | 79.3 µA | 1,423 | 44.5 |
+| ss_cold, 0 °C | 0.395663 | 0.395596 | −1.10 °C | 65.3 µA | 1,429 | 46.0 |
+| ff_hot, 60 °C | 0.487406 | 0.487244 | 61.27 °C | 97.9 µA | 1,395 | 43.2 |
 
-The refit of α for npn13G2 (from `front_end_sweep` at tt) gives α = 10, realised as five unit capacitors a side sampled twice against one, with A = 679.91 K and B = −270.12 °C before trim (refitted on the drawn front end's halves; the readings in the table above used the earlier A = 679.55 K and B = −270.25 °C). `doc/design_notes.md` records what moved from the reference design.
+The refit of α for npn13G2 (from `front_end_sweep` at tt) gives α = 10, realised as five unit capacitors a side sampled twice against one, with A = 679.91 K and B = −270.12 °C before trim (refitted on the drawn front end's halves, from A = 679.55 K and B = −270.25 °C). `doc/design_notes.md` records what moved from the reference design.
 
 ## Use
 
@@ -85,11 +85,11 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and th
 
 ## Bench times
 
-The conversion's times come from the CI run named above, where the three corners ran at once on an 8-core machine that runs the same deck about 1.7 to 2 times slower than the one of the earlier runs (doc/design_notes.md, Front end layout); the others were timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` on the earlier machine with three conversions running beside them. CPU seconds of ngspice follow the machine and its load, so the conversion's time points are its figure to compare. The whole `.ci/run` took 6,977 s, against 3,431 s for the schematic front end on the earlier machine.
+The conversion's times come from the CI run named above, where the three corners ran at once on an 8-core machine that runs the same deck about 1.7 to 2 times slower than the one of the earlier runs (doc/design_notes.md, Front end layout); the others were timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` on the earlier machine with three conversions running beside them. CPU seconds of ngspice follow the machine and its load, so the conversion's time points are its figure to compare. The whole `.ci/run` took 7,240 s on this machine, 40 s over CI's 120 minutes: 104 minutes for the three conversions and the benches beside them, then 13 minutes for the four planted faults, of which the model's fault reruns 60 samples. The run before the model and the flow took 6,977 s here and 5,780 s on the machine that lands the project.
 
 | bench | time |
 |---|---|
-| conversion | 104 to 109 minutes a corner in that CI run (46.0 to 48.2 CPU seconds and 1,395 to 1,429 time points a counted cycle; the bench's time-out is 110 minutes). With the schematic front end on the earlier machine it took 52 to 57 minutes in CI (22.8 to 23.8 s a cycle), and the first circuit needed 2,816 points and 70.4 s a cycle. |
+| conversion | 98 to 104 minutes a corner in that CI run (43.2 to 46.0 CPU seconds and 1,395 to 1,429 time points a counted cycle; the bench's time-out is 110 minutes). With the schematic front end on the earlier machine it took 52 to 57 minutes in CI (22.8 to 23.8 s a cycle), and the first circuit needed 2,816 points and 70.4 s a cycle. |
 | dem | about 7.5 s a run on the schematic; on the extracted front end 120 runs took 180 s with eight at once (`signoff/front_end.toml`, about 12 s a run) |
 | front end DRC, LVS, extraction | 14 to 16 s, 2 s and 1 to 2 s |
 | bias_loop, bias_startup | 2 s and 34 s |

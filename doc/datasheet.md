@@ -42,29 +42,25 @@ Each figure names where it comes from: the model of errors and noise (`tobel/mod
 
 | row | limit | min | typ (tt) | max | source | run |
 |---|---|---|---|---|---|---|
-| temperature error after trim at 37 °C, 0 to 60 °C | ±1.0 °C (stretch ±0.3 °C) | 0.073 °C | 0.079 to 0.121 °C | 0.127 °C (ss_cold, seed 2) | model | A |
-| temperature error before trim, 0 to 60 °C | none | 0.047 °C | 0.058 to 1.81 °C | 3.22 °C (ss_cold) | model | A |
-| conversion noise, 1σ, 800 cycles (an estimate from .noise and kT/C) | stretch 20 mK | 14.3 mK | 15.2 to 15.4 mK | 16.4 mK (ff_hot) | model | A |
-| 128-cycle ratio error against μ from the same run's DC VBE and ΔVBE | 1.5e-3 at tt, 2.5e-3 at every corner | 6.40e-5 | 6.40e-5 | 1.62e-4 (ff_hot) | schematic with extracted front end | B |
-| model against transistors, 128-cycle ratio | 1e-3 | 0 | 0 | 0 | model and transistors | C |
-| average VDDA current | 160 µA at tt | 65.3 µA (ss_cold) | 79.3 µA | 97.9 µA (ff_hot) | schematic with extracted front end | B |
-| DEM-averaged ΔVBE against its mismatch-free value, 0 and 60 °C | 20 µV | 0.109 µV | 0.130 to 0.418 µV | 0.442 µV (ss_cold, 0 °C, seed 16) | extracted layout | B |
-| ΔVBE error with the unit source fixed, σ over seeds (printed beside) | none | 101.8 µV | 103.6 µV (0 °C), 114.3 µV (60 °C) | 115.7 µV | extracted layout | B |
-| bias loop phase margin | ≥ 55° | 78.1° (ff_hot) | 82.0° | 85.6° | schematic with extracted front end | B |
-| bias start-up to 1 % of final current | ≤ 100 µs | 12.4 µs | 17.6 µs | 25.7 µs (ss_cold) | schematic with extracted front end | B |
-| integrator 1 loop margins, differential and common mode | ≥ 55° | 100.2° | 100.7°, 109.3° | 111.4° | schematic | B |
-| integrator 2 loop margins, differential and common mode | ≥ 55° | 82.5° (ff_hot) | 87.7°, 82.7° | 88.3° | schematic | B |
-| control logic bench failures, outputs unknown after reset | 0 | 0 | 0 | 0 | RTL in Icarus | B |
-| logic routing violations, stock flow | 0 | | 0 | | routed layout of the logic | D |
-| logic worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | | setup 37,497.5 ns (slow), hold 0.226 ns (fast) | | routed layout of the logic | D |
-| front end area | reported | | 5,591.5 µm² (209.4 × 26.7 µm) | | layout | B |
-| control logic area | reported | | 2,313 µm² of cells in a 71.5 × 68.0 µm core | | routed layout of the logic | D |
+| temperature error after trim at 37 °C, 0 to 60 °C | ±1.0 °C (stretch ±0.3 °C) | 0.073 °C | 0.079 to 0.121 °C | 0.127 °C (ss_cold, seed 2) | model | CI |
+| temperature error before trim, 0 to 60 °C | none | 0.047 °C | 0.058 to 1.81 °C | 3.22 °C (ss_cold) | model | CI |
+| conversion noise, 1σ, 800 cycles (an estimate from .noise and kT/C) | stretch 20 mK | 14.3 mK | 15.2 to 15.4 mK | 16.4 mK (ff_hot) | model | CI |
+| 128-cycle ratio error against μ from the same run's DC VBE and ΔVBE | 1.5e-3 at tt, 2.5e-3 at every corner | 6.40e-5 | 6.40e-5 | 1.62e-4 (ff_hot) | schematic with extracted front end | CI |
+| model against transistors, 128-cycle ratio | 1e-3 | 0 | 0 | 0 | model and transistors | CI |
+| average VDDA current | 160 µA at tt | 65.3 µA (ss_cold) | 79.3 µA | 97.9 µA (ff_hot) | schematic with extracted front end | CI |
+| DEM-averaged ΔVBE against its mismatch-free value, 0 and 60 °C | 20 µV | 0.109 µV | 0.130 to 0.418 µV | 0.442 µV (ss_cold, 0 °C, seed 16) | extracted layout | CI |
+| ΔVBE error with the unit source fixed, σ over seeds (printed beside) | none | 101.8 µV | 103.6 µV (0 °C), 114.3 µV (60 °C) | 115.7 µV | extracted layout | CI |
+| bias loop phase margin | ≥ 55° | 78.1° (ff_hot) | 82.0° | 85.6° | schematic with extracted front end | CI |
+| bias start-up to 1 % of final current | ≤ 100 µs | 12.4 µs | 17.6 µs | 25.7 µs (ss_cold) | schematic with extracted front end | CI |
+| integrator 1 loop margins, differential and common mode | ≥ 55° | 100.2° | 100.7°, 109.3° | 111.4° | schematic | CI |
+| integrator 2 loop margins, differential and common mode | ≥ 55° | 82.5° (ff_hot) | 87.7°, 82.7° | 88.3° | schematic | CI |
+| control logic bench failures, outputs unknown after reset | 0 | 0 | 0 | 0 | RTL in Icarus | CI |
+| logic routing violations, stock flow | 0 | | 0 | | routed layout of the logic | CI |
+| logic worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | | setup 37,497.5 ns (slow), hold 0.226 ns (fast) | | routed layout of the logic | CI |
+| front end area | reported | | 5,591.5 µm² (209.4 × 26.7 µm) | | layout | CI |
+| control logic area | reported | | 2,313 µm² of cells in a 71.5 × 68.0 µm core | | routed layout of the logic | make logic_flow |
 
-Runs:
-- A: `signoff sim signoff/tobel_therm.toml model --corner C` at tt, ss_cold and ff_hot, 20 samples each, on the work tree of the commit that added the model (the figures of the same bench in the CI run of that commit replace these when they differ).
-- B: `.ci/run` on a clean clone of commit af17d75, `signoff run` on each configuration. The circuits and the benches of these rows are unchanged since then, and the later tidy of the layout script draws the same GDS (compared with KLayout's LayoutDiff).
-- C: `python3 -m tobel.conversion_post` on the waveforms of run B at each corner: the model's loop on each run's own VBE and ΔVBE gives the same 128 bits as the transistors.
-- D: `make logic_flow` (`flow/run.py`) on the work tree.
+Every figure comes from one run of `.ci/run` on a clean clone of commit 87a9120 (`signoff run` on each configuration, all three SIGNOFF PASS), except the logic's cell count and area, which come from `make logic_flow` on the same commit's work tree. The model's figures are the same as those of `signoff sim signoff/tobel_therm.toml model --corner C` on that work tree, and model_delta is 0 because the model's loop on each run's own VBE and ΔVBE gives the same 128 bits as the transistors.
 
 The ratio error of the whole circuit at 128 cycles is about ten times smaller than its limits, so the model's 800-cycle figures carry the accuracy. Before trim the reading is off by up to 3.2 °C, almost all of it the spread of VBE between npn13G2 instances (about 2.4 mV σ at 0 °C), which the trim takes out. After trim the error is 0.07 to 0.13 °C over every sample and corner, mostly the curvature of VBE left by the straight line at α = 10.
 

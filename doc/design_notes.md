@@ -206,7 +206,7 @@ The op-amp's loads had a gm/I of 7.6 /V against 9.1 /V for its input pair, so th
 
 `model` runs, for each corner and mismatch sample, one ngspice process with three circuits (`benches/model_blocks.sp`): the bias and the extracted front end swept over 0 to 60 °C in 5 °C steps for every pointer with the crossbar straight and crossed, and `.noise` of the packets under the banks' load; integrator 1's banks and both OTAs at 10 Hz; and a bisection of the comparator's offset. `tobel/model.py` then runs 800-cycle conversions of the loop's difference equations at every temperature, with the measured α, OTA gains and offsets, trims at 37 °C and estimates the noise. A sample takes 17.6 to 26 CPU seconds alone and up to 34 s with other runs on the machine, against the plan's 30 s.
 
-With 20 samples at each corner (`signoff sim signoff/tobel_therm.toml model --corner C`), the worst error after trim is 0.121 °C at tt, 0.127 °C at ss_cold and 0.120 °C at ff_hot, and up to 3.2 °C before trim. The noise estimate is 14.3 to 16.4 mK. The planted fault `vbe_cap_size` (the VBE unit of integrator 1 drawn 16 × 20 µm) reads α = 8.005 and 7.79 °C after trim at tt.
+With 20 samples at each corner (`signoff sim signoff/tobel_therm.toml model --corner C`, and the same figures in the CI run of 87a9120), the worst error after trim is 0.121 °C at tt, 0.127 °C at ss_cold and 0.120 °C at ff_hot, and up to 3.2 °C before trim. The noise estimate is 14.3 to 16.4 mK. The planted fault `vbe_cap_size` (the VBE unit of integrator 1 drawn 16 × 20 µm) reads α = 8.005, and 7.73 to 7.84 °C after trim over the 60 samples in CI. In that CI run the model bench ran beside the conversions, but the fault's 60 samples ran after them and took most of the 13 minutes of the fault phase, which brought the whole run to 7,240 s on this machine.
 
 What went wrong on the way:
 
@@ -215,7 +215,7 @@ What went wrong on the way:
 - The comparator's bisection stopped with "timestep too small" at the strobe edge of one tt sample. Gear integration with 0.2 ns steps flipped a nearly balanced decision, whose latch regenerates in about 100 ps. The step is now held to 40 ps in 10 ns runs. Over 4,140 stand-alone transients it did not stall again, against one stall in 2,520 before. That is a count, not a proof.
 - ngspice draws the mismatch again from the seed of every circuit that sets one, so the second and third circuits would have had the first one's draws. They include the header without its seed line, so their draws carry on from the first circuit's.
 
-`model_delta` is the conversion bench's own figure: the model's ideal loop at `tobel.reading.ALPHA` on the same run's VBE and ΔVBE, against the transistors' 128-cycle ratio. On the waveforms of the af17d75 CI run it gives the same 128 bits as the transistors at every corner, so model_delta is 0. The run measures no other non-ideality for the model to take.
+`model_delta` is the conversion bench's own figure: the model's ideal loop at `tobel.reading.ALPHA` on the same run's VBE and ΔVBE, against the transistors' 128-cycle ratio. On the waveforms of the af17d75 CI run it gives the same 128 bits as the transistors at every corner, so model_delta is 0, and the CI run of 87a9120 printed 0 at every corner too. The run measures no other non-ideality for the model to take.
 
 ## Control logic flow
 
