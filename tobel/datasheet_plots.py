@@ -17,11 +17,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from .model_bench import CURVE_COLUMNS, CURVE_FILE  # noqa: E402
 from .spiceout import SpiceOutputError, read_values  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 RUN_NAME = re.compile(r"^(?P<corner>[a-z_]+?)(_temp_(?P<temp>-?\d+))?_sample_(?P<sample>\d+)$")
-CURVE_COLUMNS = ("temperature_c", "error_before_trim_c", "error_after_trim_c")
 
 
 class RunFolderError(ValueError):
@@ -65,7 +65,7 @@ def read_curve(path):
 def temperature_error(model_runs, png):
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(9, 3), sharey=True)
     for axis, corner in zip(axes, CORNERS):
-        curves = [read_curve(path / "model_curve.csv") for name, _, _, path in model_runs if name == corner]
+        curves = [read_curve(path / CURVE_FILE) for name, _, _, path in model_runs if name == corner]
         if not curves:
             raise RunFolderError(f"no model run at {corner}")
         for curve in curves:

@@ -10,14 +10,15 @@ from . import model, model_blocks
 from .spiceout import SpiceOutputError
 
 CURVE_FILE = "model_curve.csv"
+CURVE_COLUMNS = ("temperature_c", "error_before_trim_c", "error_after_trim_c")
 
 
 def write_curve(path, curve):
     """The sample's reading error over temperature, before and after trim, for the datasheet's plot."""
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["temperature_c", "error_before_trim_c", "error_after_trim_c"])
-        for row in zip(curve["temperature_c"], curve["error_before_trim_c"], curve["error_after_trim_c"]):
+        writer.writerow(CURVE_COLUMNS)
+        for row in zip(*(curve[name] for name in CURVE_COLUMNS)):
             writer.writerow([f"{value:.6g}" for value in row])
 
 

@@ -9,6 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .model import SCALARS
 from .spiceout import SpiceOutputError, read_values
 
 DECK = Path("benches") / "model_blocks.sp"
@@ -17,8 +18,6 @@ LOG_NAME = "model_blocks.log"
 CONTINUED_NAME = "header_continued.spice"
 KIT = "ihp-sg13g2"
 TEMPERATURES_C = tuple(range(0, 61, 5))
-SCALARS = ("alpha", "cap_unit_f", "ota1_gain", "ota2_gain", "int2_offset_v", "comparator_offset_v",
-           "opamp_offset_v", "vn_dvbe_v", "vn_vbe_v")
 # Figures that only a deck with a wrong sign or a lost branch can make zero or negative.
 POSITIVE = ("alpha", "cap_unit_f", "ota1_gain", "ota2_gain", "vn_dvbe_v", "vn_vbe_v")
 SEED = re.compile(r"\s+seed\s*=\s*\S+", re.IGNORECASE)
