@@ -2,7 +2,9 @@ Tobel-Therm conversion: whole circuit and control logic, the first 128 counted c
 .include ../circuits/tobel_therm.spice
 
 .param vdd=3.3 vddd=1.2
-.param period=125u release=200u cycles=134
+* The counted cycles start at the third rising edge after the release, so the run ends 75 us
+* after the edge that closes the 128th.
+.param period=125u release=200u cycles=131
 
 * reltol 2e-4 gave the same bits as 1e-4, and w1 and w2 within microvolts, over 19 counted
 * cycles at tt (make tolerance_check, which runs the deck at both values)
@@ -42,7 +44,9 @@ cbsout bs_out 0 10f
 * at every corner, so the bias and the common-mode loops start up inside the run.
 * bias_startup covers the supply ramps and the zero-current state.
 .ic v(vdda)={vdd} v(vddd)={vddd}
-.tran 20n {release + cycles*period} 0 1u uic
+* Between the clock edges only slow settling remains, so a 5 us tmax costs no accuracy there and
+* saves about 90 time points a cycle against 1 us.
+.tran 20n {release + cycles*period} 0 5u uic
 
 .control
 set num_threads=1

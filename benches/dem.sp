@@ -48,6 +48,26 @@ rswap swapr swap 1k
 rswapb swapbr swapb 1k
 
 xfe vdda 0 vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 swap swapb vl vr el er front_end
+
+* Starting guesses for every operating point: the bias and the front end's buses at tt and 0 C,
+* pointer 0 straight, rounded to mV. Without them some mismatch samples' operating points failed
+* in gmin and source stepping alike. They only choose the start, not the solution.
+.nodeset v(ib1)=0.802 v(ib2)=0.802 v(vbp)=2.048 v(vbpc)=1.495 v(vcm)=1.251
+.nodeset v(vl)=0.653 v(vr)=0.696 v(xbias.ibop)=1.062 v(xbias.va)=0.705 v(xbias.vb)=0.705
+.nodeset v(xbias.xcore.nd)=0.931 v(xbias.xcore.qcm)=0.714 v(xbias.xcore.rcm1)=1.144
+.nodeset v(xbias.xcore.rcm2)=1.036 v(xbias.xcore.rcm3)=0.929 v(xbias.xcore.rcm4)=0.821
+.nodeset v(xbias.xcore.re)=0.651 v(xbias.xcore.su)=0.003 v(xbias.xcore.s11)=2.680
+.nodeset v(xbias.xcore.s12)=2.677 v(xbias.xcore.s21)=2.678 v(xbias.xcore.s22)=2.678
+.nodeset v(xbias.xcore.sa)=2.677 v(xbias.xcore.sb)=2.680 v(xbias.xcore.scm1)=2.682
+.nodeset v(xbias.xcore.scm2)=2.681 v(xbias.xcore.sop1)=2.679 v(xbias.xcore.sop2)=2.677
+.nodeset v(xbias.xcore.sp1)=3.136 v(xbias.xcore.sp2)=2.950 v(xbias.xcore.sp3)=2.745
+.nodeset v(xbias.xcore.sp4)=2.498 v(xbias.xcore.sp5)=2.176 v(xbias.xcore.tc)=2.683
+.nodeset v(xbias.xopamp.cz)=1.049 v(xbias.xopamp.d1)=1.049 v(xbias.xopamp.d2)=1.049
+.nodeset v(xbias.xopamp.la1)=0.143 v(xbias.xopamp.la2)=0.060 v(xbias.xopamp.lb1)=0.143
+.nodeset v(xbias.xopamp.lb2)=0.060 v(xbias.xopamp.o1)=0.144 v(xbias.xopamp.o2)=0.060
+.nodeset v(xbias.xopamp.pg)=1.804 v(xbias.xopamp.tail)=1.954
+.nodeset v(xfe.unit)=0.654 v(xfe.six)=0.706 v(xfe.d0)=0.658 v(xfe.d1)=0.709 v(xfe.d2)=0.710
+.nodeset v(xfe.d3)=0.710 v(xfe.d4)=0.710 v(xfe.d5)=0.710 v(xfe.d6)=0.710
 vel el 0 0
 ver er 0 0
 

@@ -98,16 +98,36 @@ cwvr vr 0 50f  ; wire estimate
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
 
+* Starting guesses for every operating point below: the bias and the front end's buses at tt
+* and 0 C, pointer 0 straight, rounded to mV. From them Newton converges at every corner, where
+* each sweep otherwise began with some 450 iterations of gmin stepping. They only choose the
+* start, not the solution.
+.nodeset v(ib1)=0.802 v(ib1d)=0.802 v(ib2)=0.802 v(ib2d)=0.802 v(vbp)=2.048
+.nodeset v(vbpc)=1.495 v(vcm)=1.251 v(vl)=0.653 v(vr)=0.696 v(xbias.ibop)=1.062
+.nodeset v(xbias.va)=0.705 v(xbias.vb)=0.705 v(xbias.xcore.nd)=0.931 v(xbias.xcore.qcm)=0.714
+.nodeset v(xbias.xcore.rcm1)=1.144 v(xbias.xcore.rcm2)=1.036 v(xbias.xcore.rcm3)=0.929
+.nodeset v(xbias.xcore.rcm4)=0.821 v(xbias.xcore.re)=0.651 v(xbias.xcore.su)=0.003
+.nodeset v(xbias.xcore.s11)=2.680 v(xbias.xcore.s12)=2.677 v(xbias.xcore.s21)=2.678
+.nodeset v(xbias.xcore.s22)=2.678 v(xbias.xcore.sa)=2.677 v(xbias.xcore.sb)=2.680
+.nodeset v(xbias.xcore.scm1)=2.682 v(xbias.xcore.scm2)=2.681 v(xbias.xcore.sop1)=2.679
+.nodeset v(xbias.xcore.sop2)=2.677 v(xbias.xcore.sp1)=3.136 v(xbias.xcore.sp2)=2.950
+.nodeset v(xbias.xcore.sp3)=2.745 v(xbias.xcore.sp4)=2.498 v(xbias.xcore.sp5)=2.176
+.nodeset v(xbias.xcore.tc)=2.683 v(xbias.xopamp.cz)=1.049 v(xbias.xopamp.d1)=1.049
+.nodeset v(xbias.xopamp.d2)=1.049 v(xbias.xopamp.la1)=0.143 v(xbias.xopamp.la2)=0.060
+.nodeset v(xbias.xopamp.lb1)=0.143 v(xbias.xopamp.lb2)=0.060 v(xbias.xopamp.o1)=0.144
+.nodeset v(xbias.xopamp.o2)=0.060 v(xbias.xopamp.pg)=1.804 v(xbias.xopamp.tail)=1.954
+.nodeset v(xfe.unit)=0.654 v(xfe.six)=0.706 v(xfe.d0)=0.658 v(xfe.d1)=0.709 v(xfe.d2)=0.710
+.nodeset v(xfe.d3)=0.710 v(xfe.d4)=0.710 v(xfe.d5)=0.710 v(xfe.d6)=0.710
+
 .control
 set num_threads=1
 set numdgt=10
 * dVBE is read to a tenth of a microvolt, so the DC tolerances are tightened.
 * Without a shunt, the sweeps of one tt sample settled at a bias current 3 % low in most
-* configurations, which cost 1.3 mV of dVBE. With 1 TOhm from every node to ground, as the dem
-* bench has it, every sweep lands on the same point, and the total emitter current is compared
-* across the sweeps to catch a stray one. A plain Newton start did not converge in any run here,
-* so each analysis goes straight to gmin stepping.
-option reltol=1e-6 vntol=1e-9 rshunt=1e12 noopiter
+* configurations, which cost 1.3 mV of dVBE. With 1 TOhm from every node to ground every sweep
+* lands on the same point, and the total emitter current is compared across the sweeps to catch
+* a stray one.
+option reltol=1e-6 vntol=1e-9 rshunt=1e12
 
 * Every figure starts from a mark, and a failed analysis leaves the last plot current, so each
 * analysis is checked for a plot of its own.

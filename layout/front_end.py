@@ -46,6 +46,7 @@ PAD = 0.32         # Metal1 landing of a via: 0.065 um on every side
 PAD_UP = 0.40      # landing on Metal2..Metal4: 0.4 x 0.4 um clears their 0.144 um2 minimum area
 WIRE = 0.32        # routing width on Metal2..Metal4
 CNT = 0.16         # contact
+DUMMY_GAP = 0.07   # a dummy's gate poly to its cut Activ, the kit's poly-to-Activ space
 
 # devices, as in circuits/front_end.spice
 W_UNIT, L_SRC, L_CAS = 1.0, 10.0, 2.0     # half of a unit: w = 1 um each, two in parallel
@@ -66,6 +67,7 @@ class Drawing:
         self.ly.technology_name = "sg13g2"
         self.top = self.ly.create_cell(name)
         self.pcells = {}
+        self.dummies = {}
 
     def layer(self, ld):
         return self.ly.layer(ld[0], ld[1])
@@ -84,6 +86,31 @@ class Drawing:
                 sys.exit("error: the kit has no PCell %s" % name)
             self.pcells[key] = cell
         self.top.insert(db.CellInstArray(self.pcells[key].cell_index(), t))
+
+    def dummy_device(self, name, params, t):
+        """The PCell's drawn layers with the Activ cut under the gate, so that no transistor is
+        formed: the dummy keeps the poly pitch and the diffusion edges of a unit around its
+        neighbours and adds no device to the extracted netlist. The cut leaves no room for the
+        Activ's enclosure of a contact, so the dummy's diffusion strips are left uncontacted."""
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.dummies:
+            cell = self.ly.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                sys.exit("error: the kit has no PCell %s" % name)
+            shapes = {ld: db.Region(cell.begin_shapes_rec(self.layer(ld)))
+                      for ld in (ACTIV, GATPOLY, M1, PSD, NWELL, TGO)}
+            shapes[ACTIV] -= shapes[GATPOLY].sized(u(DUMMY_GAP), 0)
+            self.dummies[key] = (cell, shapes)
+        for ld, region in self.dummies[key][1].items():
+            self.top.shapes(self.layer(ld)).insert(region.transformed(t))
+
+    def write(self, path):
+        """Writes the top cell alone: the PCells that only lent their shapes to dummies go first."""
+        for cell, _ in self.dummies.values():
+            if cell.parent_cells() == 0:
+                self.ly.delete_cell(cell.cell_index())
+        self.dummies = {}
+        self.ly.write(path)
 
     def via(self, x, y, lower, upper):
         """A via between two adjacent metals at (x, y), with landings on both."""
@@ -146,7 +173,11 @@ def mos(dr, kind, w, l, t, gate_y=-0.38, dummy=False):
     l + 0.45..l + 0.61, both Metal1 over y 0..w; the gate poly spans x 0.34..0.34 + l.
     The poly is carried below the channel to a row of contacts centred at gate_y.
     Returns the points (in the drawing) of the source, drain and gate landings."""
-    dr.device(kind, {"w": "%gu" % w, "l": "%gu" % l, "ng": "1"}, t)
+    params = {"w": "%gu" % w, "l": "%gu" % l, "ng": "1"}
+    if dummy:
+        dr.dummy_device(kind, params, t)
+    else:
+        dr.device(kind, params, t)
     x0, x1 = 0.34, 0.34 + l
     dr.rect(GATPOLY, x0, gate_y - 0.17, x1, -0.18, t)
     n = max(1, int((l - 0.3) / 0.5) + 1)
@@ -425,7 +456,7 @@ def main(argv):
     draw_block(dr)
     out = argv[1]
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
-    dr.ly.write(out)
+    dr.write(out)
     print("wrote %s" % out)
 
 
