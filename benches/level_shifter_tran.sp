@@ -13,13 +13,11 @@ cin in 0 5f  ; wire estimate
 
 xls vdda vddd 0 in out outb level_shifter
 
-* next stage stand-in: one hv inverter on each output
+* next stage stand-in: one hv inverter on OUT
+* OUTB is the core node, which no line of the macro uses, so it carries only its own wire.
 xmpo outo out vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 xmno outo out 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmpob outbo outb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 m=1
-xmnob outbo outb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 cout out 0 20f  ; wire estimate
-coutb outb 0 20f  ; wire estimate
 
 .control
 set num_threads=1

@@ -98,10 +98,10 @@ cwvr vr 0 50f  ; wire estimate
 vnin nin 0 dc 0 ac 1
 rnin nin 0 1k
 
-* Starting guesses for every operating point below: the bias and the front end's buses at tt
-* and 0 C, pointer 0 straight, rounded to mV. From them Newton converges at every corner, where
-* each sweep otherwise began with some 450 iterations of gmin stepping. They only choose the
-* start, not the solution.
+* Starting guesses for the operating points below: the bias and the front end's buses at tt and
+* 0 C, pointer 0 straight, rounded to mV. Each sweep otherwise began with some 450 iterations of
+* gmin stepping, and a start from which Newton fails still falls back to it. They only choose
+* the start, not the solution.
 .nodeset v(ib1)=0.802 v(ib1d)=0.802 v(ib2)=0.802 v(ib2d)=0.802 v(vbp)=2.048
 .nodeset v(vbpc)=1.495 v(vcm)=1.251 v(vl)=0.653 v(vr)=0.696 v(xbias.ibop)=1.062
 .nodeset v(xbias.va)=0.705 v(xbias.vb)=0.705 v(xbias.xcore.nd)=0.931 v(xbias.xcore.qcm)=0.714

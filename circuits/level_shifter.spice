@@ -7,18 +7,18 @@ xmni inb IN VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * cross-coupled core
 * The pull-downs see only VDDD on their gates, so they are wide and the pull-ups long and narrow.
-xmn1 xb IN VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
+* OUTB is the core node that drives the output inverter: no line of the macro uses the
+* complement, and a buffer of its own cost the whole-circuit conversion 6 % of its time.
+xmn1 OUTB IN VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xmn2 x inb VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
-xmp1 xb x VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
-xmp2 x xb VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+xmp1 OUTB x VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
+xmp2 x OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 
-* output inverters
-xmp3 OUT xb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; sharp edges into the steering latches and phase_gen
-xmn3 OUT xb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmp4 OUTB x VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
-xmn4 OUTB x VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* output inverter
+xmp3 OUT OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; sharp edges into the steering latches and phase_gen
+xmn3 OUT OUTB VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 cx x VSSA 2f  ; wire estimate
-cxb xb VSSA 2f  ; wire estimate
+cxb OUTB VSSA 2f  ; wire estimate
 cinb inb VSSA 2f  ; wire estimate
 .ends level_shifter
