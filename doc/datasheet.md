@@ -42,16 +42,16 @@ Each figure names where it comes from: the model of errors and noise (`tobel/mod
 
 | row | limit | min | typ (tt) | max | source | run |
 |---|---|---|---|---|---|---|
-| temperature error after trim at 37 °C, 0 to 60 °C | ±1.0 °C (stretch ±0.3 °C) | 0.073 °C | 0.079 to 0.121 °C | 0.127 °C (ss_cold, seed 2) | model | CI |
-| temperature error before trim, 0 to 60 °C | none | 0.047 °C | 0.058 to 1.81 °C | 3.22 °C (ss_cold) | model | CI |
-| conversion noise, 1σ, 800 cycles (an estimate from .noise and kT/C) | stretch 20 mK | 14.3 mK | 15.2 to 15.4 mK | 16.4 mK (ff_hot) | model | CI |
-| 128-cycle ratio error against μ from the same run's DC VBE and ΔVBE | 1.5e-3 at tt, 2.5e-3 at every corner | 6.40e-5 | 6.40e-5 | 1.62e-4 (ff_hot) | schematic with extracted front end | CI |
-| model against transistors, 128-cycle ratio | 1e-3 | 0 | 0 | 0 | model and transistors | CI |
-| average VDDA current | 160 µA at tt | 65.3 µA (ss_cold) | 79.3 µA | 97.9 µA (ff_hot) | schematic with extracted front end | CI |
-| DEM-averaged ΔVBE against its mismatch-free value, 0 and 60 °C | 20 µV | 0.109 µV | 0.130 to 0.418 µV | 0.442 µV (ss_cold, 0 °C, seed 16) | extracted layout | CI |
-| ΔVBE error with the unit source fixed, σ over seeds (printed beside) | none | 101.8 µV | 103.6 µV (0 °C), 114.3 µV (60 °C) | 115.7 µV | extracted layout | CI |
-| bias loop phase margin | ≥ 55° | 78.1° (ff_hot) | 82.0° | 85.6° | schematic with extracted front end | CI |
-| bias start-up to 1 % of final current | ≤ 100 µs | 12.4 µs | 17.6 µs | 25.7 µs (ss_cold) | schematic with extracted front end | CI |
+| temperature error after trim at 37 °C, 0 to 60 °C | ±1.0 °C (stretch ±0.3 °C) | 0.076 °C | 0.077 to 0.118 °C | 0.118 °C (tt, seed 6) | model | CI, db53a0a |
+| temperature error before trim, 0 to 60 °C | none | 0.047 °C | 0.18 to 1.85 °C | 3.45 °C (ss_cold) | model | CI, db53a0a |
+| conversion noise, 1σ, 800 cycles (an estimate from .noise and kT/C) | stretch 20 mK | 14.3 mK | 15.2 to 15.4 mK | 16.4 mK (ff_hot) | model | CI, db53a0a |
+| 128-cycle ratio error against μ from the same run's DC VBE and ΔVBE | 1.5e-3 at tt, 2.5e-3 at every corner | 6.40e-5 | 6.40e-5 | 1.62e-4 (ff_hot) | schematic with extracted front end | CI, 87a9120 (ff_hot also db53a0a) |
+| model against transistors, 128-cycle ratio | 1e-3 | 0 | 0 | 0 | model and transistors | CI, 87a9120 (ff_hot also db53a0a) |
+| average VDDA current | 160 µA at tt | 65.3 µA (ss_cold) | 79.3 µA | 97.9 µA (ff_hot) | schematic with extracted front end | CI, 87a9120 (ff_hot also db53a0a) |
+| DEM-averaged ΔVBE against its mismatch-free value, 0 and 60 °C | 20 µV | 0.158 µV | 0.179 to 0.661 µV | 0.694 µV (ss_cold, 0 °C, seed 16) | extracted layout | CI, db53a0a |
+| ΔVBE error with the unit source fixed, σ over seeds (printed beside) | none | 120.8 µV | 123.2 µV (0 °C), 133.3 µV (60 °C) | 135.2 µV | extracted layout | CI, db53a0a |
+| bias loop phase margin | ≥ 55° | 78.1° (ff_hot) | 82.0° | 85.6° | schematic with extracted front end | CI, db53a0a |
+| bias start-up to 1 % of final current | ≤ 100 µs | 12.6 µs | 17.7 µs | 25.6 µs (ss_cold) | schematic with extracted front end | CI, db53a0a |
 | integrator 1 loop margins, differential and common mode | ≥ 55° | 100.2° | 100.7°, 109.3° | 111.4° | schematic | CI |
 | integrator 2 loop margins, differential and common mode | ≥ 55° | 82.5° (ff_hot) | 87.7°, 82.7° | 88.3° | schematic | CI |
 | control logic bench failures, outputs unknown after reset | 0 | 0 | 0 | 0 | RTL in Icarus | CI |
@@ -60,19 +60,19 @@ Each figure names where it comes from: the model of errors and noise (`tobel/mod
 | front end area | reported | | 5,591.5 µm² (209.4 × 26.7 µm) | | layout | CI |
 | control logic area | reported | | 2,313 µm² of cells in a 71.5 × 68.0 µm core | | routed layout of the logic | make logic_flow |
 
-Every figure comes from one run of `.ci/run` on a clean clone of commit 87a9120 (`signoff run` on each configuration, all three SIGNOFF PASS), except the logic's cell count and area, which come from `make logic_flow` on the same commit's work tree. The model's figures are the same as those of `signoff sim signoff/tobel_therm.toml model --corner C` on that work tree, and model_delta is 0 because the model's loop on each run's own VBE and ΔVBE gives the same 128 bits as the transistors.
+The column run names the run of `.ci/run` on a clean clone that gave the figure: 87a9120, where all three configurations ended SIGNOFF PASS, or db53a0a, whose front-end dummies hold no transistor, where the front end and the level shifter ended SIGNOFF PASS and the whole circuit SIGNOFF FAIL because its tt and ss_cold conversions reached their 110-minute time-out. Rows marked CI alone gave the same figures in both runs. The logic's cell count and area come from `make logic_flow` on the work tree of 87a9120. The model's figures are the same as those of `signoff sim signoff/tobel_therm.toml model --corner C` on the work tree of db53a0a, and model_delta is 0 because the model's loop on each run's own VBE and ΔVBE gives the same 128 bits as the transistors.
 
-The ratio error of the whole circuit at 128 cycles is about ten times smaller than its limits, so the model's 800-cycle figures carry the accuracy. Before trim the reading is off by up to 3.2 °C, almost all of it the spread of VBE between npn13G2 instances (about 2.4 mV σ at 0 °C), which the trim takes out. After trim the error is 0.07 to 0.13 °C over every sample and corner, mostly the curvature of VBE left by the straight line at α = 10.
+The ratio error of the whole circuit at 128 cycles is about ten times smaller than its limits, so the model's 800-cycle figures carry the accuracy. Before trim the reading is off by up to 3.5 °C, almost all of it the spread of VBE between npn13G2 instances (about 2.4 mV σ at 0 °C), which the trim takes out. After trim the error is 0.08 to 0.12 °C over every sample and corner, mostly the curvature of VBE left by the straight line at α = 10.
 
 ![Temperature error after the trim at 37 °C, 20 samples at each corner](plots/temperature_error.png)
 
-The DEM residue stays below 0.5 µV where a fixed unit source would leave about 100 µV (1σ), which alone would be worth about 0.35 °C.
+The DEM residue stays below 0.7 µV where a fixed unit source would leave about 120 to 135 µV (1σ), which alone would be worth about 0.4 °C.
 
 ![DEM residue against the fixed-source error of the same run, 120 runs of the extracted front end](plots/dem_residue.png)
 
 ## Layout
 
-The front end is drawn (`layout/front_end.py`): the unit sources in a common-centroid array with dummies and an n-tap ring, the steering switches and crossbar beside it, and the npn13G2 pair at the bottom. It passes the kit's DRC and LVS. The other analog blocks are schematics, and the control logic goes through the kit's stock OpenROAD flow on its own.
+The front end is drawn (`layout/front_end.py`): the unit sources in a common-centroid array with dummies (gate poly and diffusion without a transistor) and an n-tap ring, the steering switches and crossbar beside it, and the npn13G2 pair at the bottom. It passes the kit's DRC and LVS. The other analog blocks are schematics, and the control logic goes through the kit's stock OpenROAD flow on its own.
 
 ![Front end layout, 209.4 × 26.7 µm](plots/front_end_layout.png)
 
