@@ -193,7 +193,8 @@ def mos(dr, kind, w, l, t, gate_y=-0.38, dummy=False):
     s = (0.15, w / 2)
     d = (l + 0.53, w / 2)
     if dummy:
-        # gate, source and drain tied together on Metal1 (the caller ties them to the rail)
+        # gate and the Metal1 of both strips tied together (the caller ties them to the rail);
+        # the strips' diffusion has no contact
         dr.rect(M1, 0.07, gate_y - 0.14, l + 0.61, gate_y + 0.14, t)
         dr.rect(M1, 0.07, gate_y, 0.23, w, t)
         dr.rect(M1, l + 0.45, gate_y, l + 0.61, w, t)
