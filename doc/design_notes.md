@@ -227,7 +227,7 @@ What went wrong on the way:
 
 ## Cost of the long runs
 
-On a slower machine the whole of `.ci/run` for 87a9120 did not finish inside CI's 120 minutes: the ss_cold conversion ran into its 110-minute time-out, and the planted faults still had to run after it. The conversion cost 43 to 48 CPU seconds a counted cycle, against the plan's 20, and the faults' 60 model samples took 12.5 minutes at the end of the run.
+On a slower machine the whole of `.ci/run` for 87a9120 did not finish inside CI's 120 minutes: the ss_cold conversion ran into its 110-minute time-out, and the planted faults still had to run after it. The conversion cost 43 to 48 CPU seconds a counted cycle, against the plan's 20, and on this machine the faults' 60 model samples took 12.5 minutes after it.
 
 A four-cycle hand run of the CI deck at tt (the deck and extracted netlist of that CI run, `rusage all`, alone on the machine) took 8,369 accepted and 2,973 rejected time points and 36,868 Newton iterations in 293 s, 84 % of it in loading the devices. Outside the first 200 us each cycle took 1,300 to 1,530 points, about 650 at each clock edge in three bursts: the clock edge itself with the logic's outputs and their level shifters, the strobe, latch and swap 150 to 200 ns later, and the next phase's switches about 340 ns later. Through a 2.5 ns phase edge the step stays at 60 to 100 ps. The cost is therefore set by the edges and by the number of devices that every iteration evaluates.
 
@@ -247,11 +247,11 @@ Three changes were kept:
 
 - The dummies of the unit-source array are drawn without a transistor. Each was a kit PMOS with every terminal on VDDA, which the extraction kept and ngspice evaluated at every iteration. `layout/front_end.py` now copies the PCell's layers for a dummy and cuts its Activ 0.07 um away from the gate poly, so the poly pitch and the diffusion edges around the edge units stay as they were. The cut leaves no room for the Activ's enclosure of a contact (Cnt.c), so the dummies' diffusion strips are left uncontacted. DRC has no error, LVS matches with 28 PMOS, and the block's area is unchanged.
 - The conversion runs with a 5 us tmax. Over 20 cycles at tt against the deck at reltol 1e-4 and a 1 us tmax (both hand runs of the CI deck, compared by `tobel.tolerance`) it gave identical bits over the 17 counted cycles compared, with w1 within 1.48 uV and w2 within 15.1 uV at the cycle ends.
-- The run ends 75 us after the rising edge that closes the 128th counted cycle, 131 cycles after the release instead of 134. The post's figures on the tt waveforms of the CI run of 87a9120 cut at that time equal those of the whole run to the printed digit.
+- The run ends 75 us after the rising edge that closes the 128th counted cycle, 131 cycles after the release instead of 134. The post's figures on the tt waveforms of the CI run of 87a9120 cut at that time equal those of the whole run to the printed digit, all but the cost.
 
-With 44 devices fewer in the netlist the mismatch draws of every later device moved, and 2 of the 120 `dem` runs (tt, 60 °C, seed 20 and ss_cold, 60 °C, seed 13) no longer found their operating point at the bench's tolerances, through gmin stepping, source stepping and the transient fallback alike. Going straight to gmin stepping and a gmin of 0.1 pS made those two converge and stopped two others. A 100 GOhm shunt with `noopiter` made all four converge, but moved VBE by 0.9 uV at one unit and 1.6 uV at six and raised the mean DEM residue from 0.26 to 1.12 uV, so it was not kept. The bench now gives every operating point a starting guess (`.nodeset` on the bias and the front end's buses at tt and 0 °C, rounded to mV), and all 120 runs converge with the shunt of 1 TOhm as before.
+With 44 devices fewer in the netlist the mismatch draws of every later device moved, and 2 of the 120 `dem` runs (tt, 60 °C, seed 20 and ss_cold, 60 °C, seed 13) no longer found their operating point at the bench's tolerances, through gmin stepping, source stepping and the transient fallback alike. Going straight to gmin stepping and a gmin of 0.1 pS made those two converge and stopped two others. A 100 GOhm shunt with `noopiter` made all four converge, but moved VBE by 0.9 uV at one unit and 1.6 uV at six and raised the mean DEM residue of the 120 runs to 1.12 uV, against 0.34 uV with the starting guesses below, so it was not kept. The bench now gives every operating point a starting guess (`.nodeset` on the bias and the front end's buses at tt and 0 °C, rounded to mV), and all 120 runs converge with the shunt of 1 TOhm as before.
 
-The same starting guesses serve the `model` bench. Each of its 14 sweeps began with about 450 iterations of gmin stepping (1,426 iterations for the first operating point and two sweeps of one tt sample). One nested sweep over a pointer source and temperature took 16.5 s and 20 s (in either order) against 18.9 s, because every change of pointer fell back to gmin stepping, and a pointer moved continuously between sources took 34 s. With the starting guesses the same first operating point and two sweeps took 334 iterations at tt and 300 at ff_hot, and a tt guess of 19 nodes only, or of the bias without the front end's buses, still fell back to gmin stepping. A sample now takes about 15 s alone. With `signoff sim signoff/tobel_therm.toml model --corner C` at each corner, every figure of the 20 ff_hot samples, and the ranges and spreads printed for the 20 tt and 20 ss_cold samples, equal those of the deck without the guesses to the printed digit. In the 20 ss_cold samples no sweep fell back to gmin stepping.
+The same starting guesses serve the `model` bench. Each of its 14 sweeps began with about 450 iterations of gmin stepping (1,426 iterations for the first operating point and two sweeps of one tt sample). One nested sweep over a pointer source and temperature took 16.5 s and 20 s (in either order) against 18.9 s, and a pointer moved continuously between sources took 34 s. With the starting guesses the same first operating point and two sweeps took 334 iterations at tt and 300 at ff_hot, and a tt guess of 19 nodes only, or of the bias without the front end's buses, still fell back to gmin stepping. A sample now takes about 15 s alone. With `signoff sim signoff/tobel_therm.toml model --corner C` at each corner, every figure of the 20 ff_hot samples, and the ranges and spreads printed for the 20 tt and 20 ss_cold samples, equal those of the deck without the guesses to the printed digit. In the 20 ss_cold samples no sweep fell back to gmin stepping.
 
 The whole of `.ci/run` on a clean clone of db53a0a (these three changes) still did not pass on this machine, which ran slower than in the earlier runs (13 % of its CPU time taken by the host): 7,297 s, SIGNOFF PASS for the front end (dem_residue worst 0.694 uV at ss_cold, 0 °C, seed 16, 120 runs in 108 s) and the level shifter, and SIGNOFF FAIL for the whole circuit because the tt and ss_cold conversions had not finished at the 110-minute time-out. ff_hot finished with the conversion figures of before (mu_error 1.61685e-4 against 1.61686e-4, model_delta 0, supply 97.9 uA, min_gap 130.1 ns, OTA excursion 0.235 V), 1,302.6 time points a counted cycle against 1,395.0, and 49.3 CPU seconds a cycle against 43.2 on the earlier machine. Every other row was met, the model rows from the same 60 samples as the `signoff sim` runs above (worst 0.118 °C after trim, noise 14.3 to 16.4 mK), and all four planted faults were caught in 561 s.
 
