@@ -266,4 +266,4 @@ Two further cuts were measured on four-cycle runs of the same deck, four runs si
 
 The level shifter's OUTB had its own inverter, which no line of the macro uses, so each of the nine shifters switched two MOS for nothing. OUTB is now the core node that drives the output inverter, and the level shifter bench loads it with its wire only, as the macro does. `signoff run signoff/level_shifter.toml` passes (sf, 3.6 V from 1.08 V, 0 °C: delays 0.47 and 2.57 ns), and the six crossed corners give 2.35 to 3.52 ns (ss_cold_bcs). This change went in after the CI run above, so no whole run of CI covers it.
 
-xtrtol = 2 ran the four cycles without a stall and would save about 17 %, but a looser setting counts only after a full run at every corner shows it equal to the tight one, and the runaway of the tool notes moves with small changes. It is not adopted.
+xtrtol = 2 ran the four cycles without a stall and would save about 17 %, but a 20-cycle run of the same deck at tt with the level shifter above stopped with "timestep too small" at 750.14 us, a clock edge just past the four cycles. It is the runaway of the tool notes, which moves with small changes, and the setting is not adopted.
