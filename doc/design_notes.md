@@ -264,6 +264,6 @@ Two further cuts were measured on four-cycle runs of the same deck, four runs si
 | `set xtrtol=2` | 6,356 | 30,357 | 240 s |
 | `set xtrtol=7` at reltol 1e-4 | | | "timestep too small" at 625 us |
 
-The level shifter's OUTB had its own inverter, which no line of the macro uses, so each of the nine shifters switched two MOS for nothing. OUTB is now the core node that drives the output inverter, and the level shifter bench loads it with its wire only, as the macro does. `signoff run signoff/level_shifter.toml` passes (sf, 3.6 V from 1.08 V, 0 °C: delays 0.47 and 2.57 ns), and the six crossed corners give 2.35 to 3.52 ns (ss_cold_bcs). This change went in after the CI run above, so no whole run of CI covers it.
+The level shifter's OUTB had its own inverter, which no line of the macro uses, so each of the nine shifters switched two MOS for nothing. OUTB is now the core node that drives the output inverter, and the level shifter bench loads it with its wire only, as the macro does. `signoff run signoff/level_shifter.toml` passes (sf, 3.6 V from 1.08 V, 0 °C: delays 0.47 and 2.57 ns), and the six crossed corners give 2.35 to 3.52 ns (ss_cold_bcs). This change went in after the CI run above, so no whole run of CI covers it. Hand runs of the CI deck with it, 20 cycles at each corner side by side, ran without a stall and took 1,307.9 (tt), 1,309.2 (ss_cold) and 1,293.7 (ff_hot) time points a counted cycle, and the tt run matched the same deck at reltol 1e-4 (`tobel.tolerance`): identical bits over 17 counted cycles, w1 within 2.77 uV and w2 within 46.8 uV at the cycle ends.
 
 xtrtol = 2 ran the four cycles without a stall and would save about 17 %, but a 20-cycle run of the same deck at tt with the level shifter above stopped with "timestep too small" at 750.14 us, a clock edge just past the four cycles. It is the runaway of the tool notes, which moves with small changes, and the setting is not adopted.
