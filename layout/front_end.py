@@ -78,38 +78,40 @@ class Drawing:
             box = box.transformed(t)
         self.top.shapes(self.layer(ld)).insert(box)
 
-    def device(self, name, params, t):
+    def pcell(self, name, params):
+        """The kit PCell variant, made once for each set of parameters."""
         key = (name, tuple(sorted(params.items())))
         if key not in self.pcells:
             cell = self.ly.create_cell(name, "SG13_dev", params)
             if cell is None:
                 sys.exit("error: the kit has no PCell %s" % name)
             self.pcells[key] = cell
-        self.top.insert(db.CellInstArray(self.pcells[key].cell_index(), t))
+        return key, self.pcells[key]
+
+    def device(self, name, params, t):
+        _, cell = self.pcell(name, params)
+        self.top.insert(db.CellInstArray(cell.cell_index(), t))
 
     def dummy_device(self, name, params, t):
         """The PCell's drawn layers with the Activ cut under the gate, so that no transistor is
         formed: the dummy keeps the poly pitch and the diffusion edges of a unit around its
         neighbours and adds no device to the extracted netlist. The cut leaves no room for the
         Activ's enclosure of a contact, so the dummy's diffusion strips are left uncontacted."""
-        key = (name, tuple(sorted(params.items())))
+        key, cell = self.pcell(name, params)
         if key not in self.dummies:
-            cell = self.ly.create_cell(name, "SG13_dev", params)
-            if cell is None:
-                sys.exit("error: the kit has no PCell %s" % name)
             shapes = {ld: db.Region(cell.begin_shapes_rec(self.layer(ld)))
                       for ld in (ACTIV, GATPOLY, M1, PSD, NWELL, TGO)}
             shapes[ACTIV] -= shapes[GATPOLY].sized(u(DUMMY_GAP), 0)
-            self.dummies[key] = (cell, shapes)
-        for ld, region in self.dummies[key][1].items():
+            self.dummies[key] = shapes
+        for ld, region in self.dummies[key].items():
             self.top.shapes(self.layer(ld)).insert(region.transformed(t))
 
     def write(self, path):
         """Writes the top cell alone: the PCells that only lent their shapes to dummies go first."""
-        for cell, _ in self.dummies.values():
+        for cell in self.pcells.values():
             if cell.parent_cells() == 0:
                 self.ly.delete_cell(cell.cell_index())
-        self.dummies = {}
+        self.pcells, self.dummies = {}, {}
         self.ly.write(path)
 
     def via(self, x, y, lower, upper):
