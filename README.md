@@ -91,7 +91,7 @@ The conversion's times come from the CI runs named above, where the three corner
 
 | bench | time |
 |---|---|
-| conversion | 98 to 104 minutes a corner in the run of 87a9120 (43.2 to 46.0 CPU seconds and 1,395 to 1,429 time points a counted cycle; the bench's time-out is 110 minutes), and 107 minutes or more in the run of db53a0a (49.3 CPU seconds and 1,302.6 points a cycle at ff_hot). With the schematic front end on the earlier machine it took 52 to 57 minutes in CI (22.8 to 23.8 s a cycle), and the first circuit needed 2,816 points and 70.4 s a cycle. |
+| conversion | 98 to 104 minutes a corner in the run of 87a9120 (43.2 to 46.0 CPU seconds and 1,395 to 1,429 time points a counted cycle; the bench's time-out is 110 minutes), and 107 minutes or more in the run of db53a0a (49.3 CPU seconds and 1,302.6 points a cycle at ff_hot). With the level shifter change of d85a688, hand runs of the CI deck over 20 cycles, the three corners side by side on the same machine, took 1,293.7 to 1,309.2 points and 45.1 to 47.0 CPU seconds a counted cycle (doc/design_notes.md, Cost of the long runs). With the schematic front end on the earlier machine it took 52 to 57 minutes in CI (22.8 to 23.8 s a cycle), and the first circuit needed 2,816 points and 70.4 s a cycle. |
 | dem | about 7.5 s a run on the schematic; on the extracted front end with its starting guesses 120 runs took 108 s with eight at once (`signoff/front_end.toml` in the run of db53a0a) |
 | front end DRC, LVS, extraction | 14 to 16 s, 2 s and 1 to 2 s |
 | bias_loop, bias_startup | 2 s and 34 s |
