@@ -54,7 +54,7 @@ set reltol_tran = "$&reltol_tran"
 option reltol=$reltol_tran klu
 save clk frame bs_out vdda#branch xdut.vcm xdut.vl xdut.vr xdut.el xdut.p1 xdut.p1e xdut.p2 xdut.p2e xdut.strobe xdut.latch xdut.swap xdut.bsq xdut.irst xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.w1p xdut.w1n xdut.w2p xdut.w2n
 run
-rusage trantime
+rusage trantime traniter tranpoints
 let idd = vdda#branch
 let vl = v(xdut.vl)
 let vr = v(xdut.vr)

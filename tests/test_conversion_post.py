@@ -138,11 +138,15 @@ def test_excursion_before_the_conversion_is_left_out(bits):
     assert conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)["ota_excursion_v"] == 0
 
 
+USAGE = "Transient analysis time = 10.0\nTransient iterations = 3000\nTransient timepoints = 1000\n"
+
+
 def test_cost_counts_points_of_the_counted_cycles(bits):
     data = synthetic(bits)
     _, starts, ends = conversion_post.bits_and_windows(data, VDDD, COUNTED)
-    found = conversion_post.cost(data, starts, ends, seconds=10.0)
+    found = conversion_post.cost(data, starts, ends, conversion_post.usage(USAGE))
     assert found["points_per_cycle"] == pytest.approx(PERIOD / STEP, abs=1)
+    assert found["iterations_per_cycle"] == pytest.approx(3 * PERIOD / STEP, abs=3)
     simulated = (data["time"][-1] - data["time"][0]) / PERIOD
     assert found["cpu_s_per_cycle"] == pytest.approx(10.0 / simulated, rel=1e-3)
 
@@ -153,17 +157,38 @@ def test_counted_cycles(bits):
 
 @pytest.mark.parametrize("log", [
     "",
-    "Transient analysis time = 12.5\nTransient analysis time = 13.0\n",
-    "Transient analysis time = abc\n",
-    "Transient analysis time = 0\n",
+    USAGE + "Transient analysis time = 13.0\n",
+    USAGE.replace("= 10.0", "= abc"),
+    USAGE.replace("= 10.0", "= 0"),
+    USAGE.replace("Transient iterations = 3000\n", ""),
+    USAGE.replace("= 1000", "= -1000"),
 ])
-def test_bad_analysis_time_fails(log):
-    with pytest.raises((SpiceOutputError, ValueError)):
-        conversion_post.analysis_seconds(log)
+def test_bad_usage_fails(log):
+    with pytest.raises(SpiceOutputError):
+        conversion_post.usage(log)
 
 
-def test_analysis_time_read():
-    assert conversion_post.analysis_seconds("No. of Data Rows : 5\nTransient analysis time = 534.814\n\n") == 534.814
+def test_usage_read():
+    found = conversion_post.usage("No. of Data Rows : 5\n" + USAGE.replace("10.0", "534.814") + "\n")
+    assert found == {"seconds": 534.814, "iterations": 3000, "points": 1000}
+
+
+def test_bursts_counted_in_order():
+    edges = np.array([10e-6, 135e-6])
+    runs = []
+    for edge in edges:
+        # 5 points from the edge, 9 points 200 ns later, 3 points 400 ns later, then slow steps
+        runs += [edge + 1e-9 * k for k in range(5)]
+        runs += [edge + 200e-9 + 1e-9 * k for k in range(9)]
+        runs += [edge + 400e-9 + 1e-9 * k for k in range(3)]
+        runs += [edge + 2e-6, edge + 7e-6]
+    found = conversion_post.bursts(np.array(runs), edges, PERIOD)
+    assert list(found) == [5, 9, 3]
+
+
+def test_bursts_without_an_edge_fail():
+    with pytest.raises(waveform.WaveformError):
+        conversion_post.bursts(np.arange(0, 1e-4, 1e-8), np.array([]), PERIOD)
 
 
 def test_missing_log_fails(tmp_path, monkeypatch, capsys, bits):

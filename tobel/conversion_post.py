@@ -19,7 +19,10 @@ COLUMNS = ("time", "clk", "frame", "bs_out", "vl", "vr", "el", "idd", "vcm") + P
 # The switches that open at the end of a phase kick VL and VR by a few millivolts for about
 # 20 ns, so the DC values of VBE and dVBE are read this long before the phase ends.
 SETTLED = 1e-6
-ANALYSIS_TIME = re.compile(r"^\s*Transient analysis time\s*=\s*(\S+)\s*$", re.MULTILINE)
+USAGE = {"seconds": "Transient analysis time", "iterations": "Transient iterations", "points": "Transient timepoints"}
+# A burst is a run of time points closer than this; the steps between bursts are far longer.
+BURST_SPACING = 20e-9
+BURSTS_SHOWN = 3
 
 
 def first_counted_edge(time, clk, frame, vddd):
@@ -90,23 +93,66 @@ def excursion(data, start, end):
     return max(float(np.max(np.abs(data[name][window] - data["vcm"][window]))) for name in OUTPUTS)
 
 
-def analysis_seconds(log):
-    """CPU seconds of the transient, from the line that the deck's 'rusage trantime' writes."""
-    found = ANALYSIS_TIME.findall(log)
-    if len(found) != 1:
-        raise SpiceOutputError(f"the log holds {len(found)} 'Transient analysis time' lines, not one")
-    seconds = float(found[0])
-    if not seconds > 0:
-        raise SpiceOutputError(f"transient analysis time {found[0]} is no positive number")
-    return seconds
+def usage(log):
+    """CPU seconds, Newton iterations and time points of the transient, from the deck's 'rusage' lines."""
+    found = {}
+    for name, label in USAGE.items():
+        lines = re.findall(rf"^\s*{label}\s*=\s*(\S+)\s*$", log, re.MULTILINE)
+        if len(lines) != 1:
+            raise SpiceOutputError(f"the log holds {len(lines)} '{label}' lines, not one")
+        try:
+            found[name] = float(lines[0])
+        except ValueError:
+            raise SpiceOutputError(f"{name} {lines[0]!r} is no number") from None
+        if not found[name] > 0:
+            raise SpiceOutputError(f"{name} {lines[0]} is no positive number")
+    return found
 
 
-def cost(data, starts, ends, seconds):
-    """Accepted time points a counted cycle, and CPU seconds a simulated clock cycle."""
+def cost(data, starts, ends, usage):
+    """Accepted time points, Newton iterations and CPU seconds a counted cycle.
+
+    Iterations a cycle are the points a cycle times the whole run's iterations a point, and CPU
+    seconds a cycle are the run's seconds scaled by the simulated time.
+    """
     time = data["time"]
     period = (ends[-1] - starts[0]) / ends.size
-    points = np.count_nonzero((time > starts[0]) & (time <= ends[-1]))
-    return {"points_per_cycle": points / ends.size, "cpu_s_per_cycle": seconds * period / (time[-1] - time[0])}
+    points = np.count_nonzero((time > starts[0]) & (time <= ends[-1])) / ends.size
+    return {
+        "points_per_cycle": points,
+        "iterations_per_cycle": points * usage["iterations"] / usage["points"],
+        "cpu_s_per_cycle": usage["seconds"] * period / (time[-1] - time[0]),
+    }
+
+
+def bursts(time, edges, period):
+    """Median time points of the first bursts after each clock edge, in order.
+
+    The points from an edge to a quarter period later are split wherever two points lie more than
+    BURST_SPACING apart; runs of a single point are slow settling, not a burst.
+    """
+    counts = []
+    for edge in edges:
+        near = time[(time >= edge) & (time < edge + period / 4)]
+        runs = np.split(near, np.nonzero(np.diff(near) > BURST_SPACING)[0] + 1)
+        sizes = [run.size for run in runs if run.size > 1][:BURSTS_SHOWN]
+        counts.append(sizes + [0] * (BURSTS_SHOWN - len(sizes)))
+    if not counts:
+        raise waveform.WaveformError("no clock edge to count bursts at")
+    return np.median(np.array(counts), axis=0)
+
+
+def burst_figures(data, vddd, starts, ends):
+    """Median points of each burst at the rising and at the falling clock edge, over the counted cycles."""
+    time = data["time"]
+    period = (ends[-1] - starts[0]) / ends.size
+    found = {}
+    for way, name in ((+1, "rise"), (-1, "fall")):
+        edges = waveform.crossings(time, data["clk"], vddd / 2, way)
+        edges = edges[(edges >= starts[0]) & (edges < ends[-1])]
+        for index, count in enumerate(bursts(time, edges, period), start=1):
+            found[f"burst_{name}_{index}"] = float(count)
+    return found
 
 
 def counted_cycles(data, vddd):
@@ -121,12 +167,12 @@ def held_windows(data, vddd):
 
 
 def read_run(folder):
-    """The waveforms of a conversion run and the CPU seconds of its transient."""
+    """The waveforms of a conversion run and the resources of its transient."""
     data = read_wrdata(folder / "conversion.dat", COLUMNS)
     log = folder / "run.log"
     if not log.is_file():
         raise SpiceOutputError(f"{log}: no such file")
-    return data, analysis_seconds(log.read_text(errors="replace"))
+    return data, usage(log.read_text(errors="replace"))
 
 
 def model_ratio(vbe, dvbe, cycles=CYCLES):
@@ -165,17 +211,19 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-        data, seconds = read_run(folder)
+        data, resources = read_run(folder)
         if "SIGNOFF_CYCLES" in os.environ:
             # A shorter run asked for while designing: cost and swing only, no 128-cycle figures.
             _, starts, ends = held_windows(data, vddd)
             cycles = ends.size
-            found = {"counted_cycles": cycles} | cost(data, starts, ends, seconds)
+            found = {"counted_cycles": cycles} | cost(data, starts, ends, resources)
+            found |= burst_figures(data, vddd, starts, ends)
             found["ota_excursion_v"] = excursion(data, starts[0], ends[-1])
             print(f"note: a run of {cycles} counted cycles gives no 128-cycle figures", file=sys.stderr)
         else:
             _, starts, ends = bits_and_windows(data, vddd, CYCLES)
-            found = figures(data, vdd, vddd) | cost(data, starts, ends, seconds)
+            found = figures(data, vdd, vddd) | cost(data, starts, ends, resources)
+            found |= burst_figures(data, vddd, starts, ends)
     except (KeyError, ValueError, SpiceOutputError) as error:
         print(f"error: conversion figures: {error}", file=sys.stderr)
         return 1

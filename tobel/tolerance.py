@@ -44,9 +44,9 @@ def main(argv=None):
     try:
         runs = []
         for folder in (args.tight, args.loose):
-            data, seconds = conversion_post.read_run(folder)
+            data, resources = conversion_post.read_run(folder)
             _, starts, ends = conversion_post.held_windows(data, args.vddd)
-            runs.append((data, conversion_post.cost(data, starts, ends, seconds)))
+            runs.append((data, conversion_post.cost(data, starts, ends, resources)))
         found = compare(runs[0][0], runs[1][0], args.vddd)
     except (ValueError, SpiceOutputError) as error:
         print(f"error: tolerance comparison: {error}", file=sys.stderr)
