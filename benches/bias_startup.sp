@@ -23,7 +23,10 @@ sho xbias.xopamp.d2 0 hold 0 holdsw
 .ends rig
 .model holdsw sw(vt=0.6 vh=0.1 ron=10 roff=1e12)
 
-* a: 10 us ramp, b: 1 ms ramp, c: supply at its value from the start, core held off until 20 us
+* a: 10 us ramp, b: 1 ms ramp, c: the 10 us ramp with the core held off until 20 us, so it
+* sits in its zero-current state at full supply for 10 us before it is let go
+* Copy c once started from the held state at full supply, and that operating point stopped at
+* fs_lv_hot with NaN from the npn13G2 self-heating at zero current, so it now ramps up held.
 * The fast ramp is written as 100 steps, because its breakpoints keep the time step short while
 * the core starts. With one straight segment the npn13G2 self-heating ran away at sf_hv_cold and
 * ss_cold_bcs (benches/crossed_corners.toml) and the run stopped with "timestep too small".
@@ -39,28 +42,35 @@ vsupa supa 0 pwl(0u {vdd*0} 0.1u {vdd*0.01} 0.2u {vdd*0.02} 0.3u {vdd*0.03} 0.4u
 + 9u {vdd*0.9} 9.1u {vdd*0.91} 9.2u {vdd*0.92} 9.3u {vdd*0.93} 9.4u {vdd*0.94} 9.5u {vdd*0.95} 9.6u {vdd*0.96} 9.7u {vdd*0.97} 9.8u {vdd*0.98} 9.9u {vdd*0.99}
 + 10u {vdd*1})
 vsupb supb 0 pwl(0 0 1m {vdd})
-vsupc supc 0 {vdd}
 vholdoff holdoff 0 0
 vhold hold 0 pwl(0 1.2 20u 1.2 20.01u 0)
 xa supa holdoff ela rig
 xb supb holdoff elb rig
-xc supc hold elc rig
+xc supa hold elc rig
 vela ela 0 0
 velb elb 0 0
 velc elc 0 0
 
 .control
 set num_threads=1
-save i(vela) i(velb) i(velc)
+save i(vela) i(velb) i(velc) xa.xbias.xcore.su xb.xbias.xcore.su xc.xbias.xcore.su
 tran 100n 1.2m 0 500n
 meas tran m_final avg i(vela) from=1.1m to=1.2m
+meas tran su_a avg v(xa.xbias.xcore.su) from=1.1m to=1.2m
+meas tran su_b avg v(xb.xbias.xcore.su) from=1.1m to=1.2m
+meas tran su_c avg v(xc.xbias.xcore.su) from=1.1m to=1.2m
 
 * Settling is the last time a unit current lies more than 1 % from the final one; a copy that
 * never starts reads the end of the run. The slow ramp counts from the end of its ramp, when
 * the supply has reached its value, and the held copy from its release.
-let late_a = abs(i(vela)/m_final - 1) gt 0.01
-let late_b = abs(i(velb)/m_final - 1) gt 0.01
-let late_c = abs(i(velc)/m_final - 1) gt 0.01
+* A start-up branch that never lets go can move every copy to the same wrong current, so a
+* copy whose detector output still holds the start-up pull-downs on at the end has not started
+* and reads the end of the run. At 0.3 V on their gates the pull-downs are far below threshold,
+* and a started core holds the detector output at a few mV.
+let su_on = 0.3
+let late_a = (abs(i(vela)/m_final - 1) gt 0.01) + (su_a gt su_on)
+let late_b = (abs(i(velb)/m_final - 1) gt 0.01) + (su_b gt su_on)
+let late_c = (abs(i(velc)/m_final - 1) gt 0.01) + (su_c gt su_on)
 let settle_ramp_us = vecmax(time*late_a)*1e6
 let settle_slow_us = vecmax(time*late_b)*1e6 - 1000
 let settle_zero_us = vecmax(time*late_c)*1e6 - 20
@@ -75,7 +85,15 @@ if settle_zero_us gt settle_us
   let settle_us = settle_zero_us
 end
 let final_ua = m_final*1e6
+let su_end = su_a
+if su_b gt su_end
+  let su_end = su_b
+end
+if su_c gt su_end
+  let su_end = su_c
+end
 echo "unit_final_ua = $&final_ua"
+echo "startup_gate_end_v = $&su_end"
 echo "settle_ramp_us = $&settle_ramp_us"
 echo "settle_slow_us = $&settle_slow_us"
 echo "settle_zero_us = $&settle_zero_us"

@@ -21,7 +21,7 @@ COLUMNS = ("time", "clk", "frame", "bs_out", "vl", "vr", "el", "idd", "vcm") + P
 SETTLED = 1e-6
 USAGE = {"seconds": "Transient analysis time", "iterations": "Transient iterations", "points": "Transient timepoints"}
 # A burst is a run of time points closer than this; the steps between bursts are far longer.
-BURST_SPACING = 20e-9
+BURST_SPACING = 3e-9
 BURSTS_SHOWN = 3
 
 
