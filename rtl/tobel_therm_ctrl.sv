@@ -1,15 +1,15 @@
 // Conversion control and DEM pointer of the Tobel-Therm modulator.
 // A conversion is one uncounted cycle with int_rst asserted, which clears both integrators,
-// followed by 800 counted cycles. Everything but the reset synchroniser runs on the falling
-// edge, half a cycle ahead of the analog latches that take ptr and int_rst at the rising edge.
-// The pointer rotates after every counted dVBE cycle (bs = 0), so each of the seven sources
-// is the unit equally often.
+// followed by 800 counted cycles, and the pointer rotates after every counted dVBE cycle (bs = 0).
+// The logic decides at the falling clock edge, and ptr and int_rst are registered again on the
+// latch pulse that the phase generator gives just after each rising edge.
 module tobel_therm_ctrl #(
     parameter int unsigned CYCLES = 800
 ) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       bs,
+    input  logic       latch,
     output logic [6:0] ptr,
     output logic       int_rst,
     output logic       bs_out,
@@ -37,9 +37,6 @@ module tobel_therm_ctrl #(
     else if (next_index == WIDTH'(CYCLES)) next_index <= '0;
     else next_index <= next_index + 1'b1;
 
-  // The analog latch takes int_rst at the next rising edge, so the cycle after it is cleared.
-  assign int_rst = (next_index == '0);
-
   // bitstream and frame
   always_ff @(negedge clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -50,9 +47,22 @@ module tobel_therm_ctrl #(
       frame  <= (next_index == WIDTH'(1));
     end
 
-  // DEM pointer
+  // next pointer
+  logic [6:0] next_ptr;
+
   always_ff @(negedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) ptr <= 7'b0000001;
-    else if (next_index != '0 && !bs) ptr <= {ptr[5:0], ptr[6]};
+    if (!rst_sync_n) next_ptr <= 7'b0000001;
+    else if (next_index != '0 && !bs) next_ptr <= {next_ptr[5:0], next_ptr[6]};
+
+  // Pointer and integrator reset, taken on the latch pulse in the rising gap so that they
+  // change while every phase switch is open. Both are stable there since the falling edge.
+  always_ff @(posedge latch or negedge rst_sync_n)
+    if (!rst_sync_n) begin
+      ptr     <= 7'b0000001;
+      int_rst <= 1'b1;
+    end else begin
+      ptr     <= next_ptr;
+      int_rst <= (next_index == '0);
+    end
 
 endmodule

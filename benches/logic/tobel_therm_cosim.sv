@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module tobel_therm_cosim (
-    input  logic [2:0] in,
+    input  logic [3:0] in,
     output logic [9:0] out
 );
 
@@ -10,6 +10,7 @@ module tobel_therm_cosim (
       .clk    (in[0]),
       .rst_n  (in[1]),
       .bs     (in[2]),
+      .latch  (in[3]),
       .ptr    (out[6:0]),
       .int_rst(out[7]),
       .bs_out (out[8]),
