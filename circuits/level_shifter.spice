@@ -1,4 +1,4 @@
-* 1.2 V to 3.3 V level shifter, cross-coupled
+* 1.2 V to 3.3 V level shifter, cross-coupled, driving a control line on each output
 .subckt level_shifter VDDA VDDD VSSA IN OUT OUTB
 
 * input complement on VDDD
@@ -7,15 +7,17 @@ xmni inb IN VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * cross-coupled core
 * The pull-downs see only VDDD on their gates, so they are wide and the pull-ups long and narrow.
-* OUTB is the core node that drives the output inverter: no line of the macro uses the
-* complement, and a buffer of its own cost the whole-circuit conversion 6 % of its time.
+* OUTB is the core node and drives its line (SB_k, IRSTB) itself. A buffer of its own once cost
+* the whole-circuit conversion 6 % of its time. OUTB rises through the 0.3/2 um pull-up alone, in
+* up to 19 ns (10 to 90 %) under the 70 fF of IRSTB, which the rising gap absorbs. A wider
+* pull-up would speed it but fight the pull-down at sf with 1.08 V.
 xmn1 OUTB IN VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xmn2 x inb VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xmp1 OUTB x VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 xmp2 x OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1
 
 * output inverter
-xmp3 OUT OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; sharp edges into the steering latches and phase_gen
+xmp3 OUT OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; sub-ns rise into S_k, IRST and CLK_HV
 xmn3 OUT OUTB VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 cx x VSSA 2f  ; wire estimate
