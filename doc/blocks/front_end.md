@@ -1,4 +1,4 @@
-# Front end, level shifter and steering
+# Front end and level shifter
 
 ## Front end
 
@@ -22,9 +22,9 @@ The worst headroom is at ss_cold (3.0 V, 0 °C) with six units through both swit
 | VL, VR | about 0.55 to 0.70 V | collector and base of QL and QR |
 | EL, ER | 0 V | emitters, joined to VSSA by their own wire at the top |
 
-The block carries no wire estimates of its own: every bench that includes it simulates the netlist extracted from its layout (capacitance only). The lines between the blocks (S, SB, SWAP, SWAPB and the runs of VL and VR to the banks) get their estimates in `tobel_therm`, and `steering_tran` adds the same values.
+The block carries no wire estimates of its own: every bench that includes it simulates the netlist extracted from its layout (capacitance only). The lines between the blocks (S, SB, SWAP, SWAPB and the runs of VL and VR to the banks) get their estimates in `tobel_therm`, and `level_shifter_tran` puts the same 20 fF on S and SB.
 
-A swap first pulls the node that is about to rise down by up to 15 mV, which is a third of the dVBE step that the swap makes anyway. We ran the front end and the steering by hand with the PTAT bias and the wire estimates of the top level (50 fF more on VL and VR, and on SWAP, SWAPB and LATCH). After a swap, VL and VR are back within 10 µV of their final values after 69 ns at tt, 72 ns at ff_hot and 110 ns at ss_cold, and within 1 µV after 200 ns at ss_cold. After a pointer move together with the return of the swap they take 38 to 48 ns. The banks of the integrators are open in the gaps, and whatever is left when the next phase closes settles with the bank attached.
+A swap first pulls the node that is about to rise down by up to 15 mV, which is a third of the dVBE step that the swap makes anyway. We ran the front end and the 3.3 V pointer latches of that time by hand with the PTAT bias and the wire estimates of the top level (50 fF more on VL and VR, and on SWAP, SWAPB and LATCH). After a swap, VL and VR are back within 10 µV of their final values after 69 ns at tt, 72 ns at ff_hot and 110 ns at ss_cold, and within 1 µV after 200 ns at ss_cold. After a pointer move together with the return of the swap they take 38 to 48 ns. The banks of the integrators are open in the gaps, and whatever is left when the next phase closes settles with the bank attached.
 
 ## Layout
 
@@ -43,31 +43,28 @@ A swap first pulls the node that is about to rise down by up to 15 mV, which is 
 
 ## Level shifter
 
-A cross-coupled pair of long 0.3 × 2 µm PMOS pull-ups against 4 × 0.45 µm NMOS pull-downs, with an hv inverter on VDDD for the complement and an inverter on each output. The sizes come from the hardest case, sf at 3.6 V with a 1.08 V input at 0 °C. It draws no static current.
+Every 1.2 V control line that enters the macro goes through one `level_shifter`: the seven pointer lines, the integrator reset and the clock. A cross-coupled pair of long 0.3 × 2 µm PMOS pull-ups sits against 4 × 0.45 µm NMOS pull-downs, with an hv inverter on VDDD for the input's complement and one inverter on the core node. The sizes come from the hardest case for the flip, sf at 3.6 V with a 1.08 V input at 0 °C, where the pull-downs see a weak gate and the pull-ups are strong. It draws no static current and has 8 MOS.
+
+The shifters drive their lines themselves. OUT is the inverter's output and OUTB the core node, so each shifter gives a line and its complement without a further gate:
+
+| shifter | IN from the logic | OUT drives | OUTB drives |
+|---|---|---|---|
+| pointer k (seven) | ptr[k] | S_k, the unit-bus switch (NMOS 0.5/0.45 µm) and 20 fF of wire | SB_k, the six-bus switch (NMOS 0.5/0.45 µm) and 20 fF |
+| reset | int_rst | IRST, four NMOS 0.5/0.45 µm in `sc_int1` and `sc_int2` and 50 fF | IRSTB, four PMOS 1/0.4 µm and 50 fF |
+| clock | clk | CLK_HV into `phase_gen` and 20 fF | nothing beyond its own 2 fF |
+
+The logic registers ptr and int_rst on the latch pulse in the rising gap, so S, SB, IRST and IRSTB move there, a few nanoseconds after the pulse. On the chip each output leaves the logic from a kit cell, so `level_shifter_tran` drives each shifter from a `sg13g2_buf_1` through 5 fF of wire. The conversion deck leaves those drivers out and feeds the shifters straight from the co-simulated logic.
+
+OUTB rises through one 0.3 × 2 µm pull-up alone, so it is the slow edge. When IN falls, OUTB climbs in 6 to 10 ns (10 to 90 %) on SB and 12 to 19 ns on IRSTB, and OUT falls once OUTB has passed the inverter's threshold. When IN rises, the 4 µm pull-down takes OUTB down within 2 ns and OUT follows within a nanosecond. A wider pull-up would shorten the rise but would fight the pull-down at the sf corner, and no delay exceeds 11 ns against the 20 ns limit, so the sizes were kept.
+
+On the pointer lines this gives a short overlap as the pointer leaves source k (SB_k is on before S_k is off) and a shorter gap as it arrives. With the switch gates counted as on above 1.3 V (the buses sit near 0.7 V), the overlap is 0.9 to 1.4 ns and the gap 0.02 to 0.22 ns at tt, ss_cold, ff_hot and sf_cold. During the overlap the source feeds both buses through two 0.5 µm switches, and during the gap its drain rises slightly, both far inside the gap and long before the integrators' banks close again.
 
 | port | level | meaning |
 |---|---|---|
 | VDDA, VDDD, VSSA | 3.3 V, 1.2 V, 0 V | supplies |
-| IN | 0 / VDDD | from a kit sg13g2 buffer |
+| IN | 0 / VDDD | from a logic output |
 | OUT | 0 / VDDA | follows IN |
-| OUTB | 0 / VDDA | complement of OUT |
-
-## Steering
-
-Each line has a jam latch and an output inverter. A transmission gate on LATCH and its complement writes PTR_k into the latch node while LATCH is high. The node drives an inverter that makes SB_k, and a weak inverter (0.3 × 4 µm NMOS, 0.3 × 2 µm PMOS) feeds SB_k back to the node, so the latch is static and holds for as long as needed. A second inverter makes S_k from SB_k, so S_k lags SB_k by one gate. Both lines are driven by full inverters, and the keeper never drives a line that leaves the block.
-
-The pass gate overrides the keeper within a fraction of a nanosecond. In hand runs of `steering_tran` a LATCH pulse of 0.6 ns at half height still wrote every line at ss_cold and at five crossed corners (sf and fs at 3.0 V and 0 °C, fs at 3.0 V and 60 °C, sf at 3.6 V and 60 °C, fs at 3.6 V and 0 °C), against the 5 ns that `phase_gen` gives at its shortest. S and SB settle within 1 ns after LATCH rises, so they switch within the LATCH cluster of the rising gap.
-
-One inverter for LATCHB is shared by the seven lines. The block has 58 MOS (the first steering, with its swap gates, had 116). Without the wire it puts about 14 fF on LATCH. The PTR, LATCH, S and SB lines get their wire estimates in `tobel_therm`, as for the front end.
-
-After power-up the latches hold arbitrary values until the first LATCH pulse. S_k and SB_k are still complements, so each source sits on exactly one bus, but the unit bus can carry any number of sources until then.
-
-| port | level | meaning |
-|---|---|---|
-| VDDA, VSSA | 3.3 V, 0 V | supply |
-| PTR0 … PTR6 | 0 / VDDA | one-hot pointer from the level shifters |
-| LATCH | 0 / VDDA | from `phase_gen`, latch transparent while high |
-| S0 … S6, SB0 … SB6 | 0 / VDDA | S_k = latched PTR_k, SB_k its complement |
+| OUTB | 0 / VDDA | complement of OUT, the core node |
 
 ## Results
 
@@ -109,24 +106,24 @@ An earlier schematic, with one 2/10 µm device a unit and wire estimates, from `
 | ss_cold | 0.356 | 0.341 | 105 | 110 |
 | ff_hot | 0.309 | 0.315 | 101 | 105 |
 
-| bench | corner | figures |
-|---|---|---|
-| level_shifter_tran | tt | flips = 1, delay_rise_ns = 0.344, delay_fall_ns = 2.779 |
-| level_shifter_tran | ss_cold | flips = 1, delay_rise_ns = 0.551, delay_fall_ns = 3.661 |
-| level_shifter_tran | ff_hot | flips = 1, delay_rise_ns = 0.253, delay_fall_ns = 2.431 |
-| level_shifter_tran, by hand | sf, 3.6 V, VDDD 1.08 V, 0 °C | flips = 1, delay_rise_ns = 0.471, delay_fall_ns = 2.713 |
-| steering_tran | tt | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.779, latch_to_s_fall_ns = 0.629 |
-| steering_tran | ss_cold | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.936, latch_to_s_fall_ns = 0.773 |
-| steering_tran | ff_hot | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.679, latch_to_s_fall_ns = 0.534 |
-| steering_tran, by hand | sf, 3.0 V, 0 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.809, latch_to_s_fall_ns = 0.657 |
-| steering_tran, by hand | fs, 3.0 V, 0 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.809, latch_to_s_fall_ns = 0.658 |
-| steering_tran, by hand | sf, 3.6 V, 60 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.770, latch_to_s_fall_ns = 0.618 |
-| steering_tran, by hand | fs, 3.6 V, 60 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.773, latch_to_s_fall_ns = 0.624 |
-| steering_tran, by hand | sf, 3.6 V, 0 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.703, latch_to_s_fall_ns = 0.556 |
-| steering_tran, by hand | fs, 3.0 V, 60 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.895, latch_to_s_fall_ns = 0.739 |
-| steering_tran, by hand | ss, 3.6 V, 60 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.890, latch_to_s_fall_ns = 0.735 |
-| steering_tran, by hand | ff, 3.0 V, 0 °C | wrong_outputs = 0 of 126, latch_to_s_rise_ns = 0.707, latch_to_s_fall_ns = 0.565 |
+`level_shifter_tran` drives one shifter of each kind from its own kit buffer and prints every delay from the buffer's output at half swing, and the edges from 10 to 90 %. The tt, ss_cold and ff_hot rows are from `signoff sim` of the project configuration, sf_cold (sf, 3.6 V, VDDD 1.08 V, 0 °C) from `signoff run signoff/level_shifter.toml`, and fs_lv_hot (fs, 3.0 V, VDDD 1.32 V, 60 °C) from `signoff sim` of `benches/crossed_corners.toml`, the slowest corner found for the pull-up. All in ns.
 
-The hand run at sf used typical resistors, capacitors and HBTs, and the kit buffer at the same MOS corner. At that corner the shifter still flips with VDDD at 0.8 V (5.4 and 10.9 ns) and fails at 0.7 V.
+| corner | line | IN↑ to OUT↑ | IN↓ to OUT↓ | IN↑ to OUTB↓ | IN↓ to OUTB↑ | OUT rise, fall | OUTB rise, fall |
+|---|---|---|---|---|---|---|---|
+| tt | S, SB | 0.55 | 4.90 | 0.34 | 4.70 | 0.27, 1.31 | 7.49, 0.49 |
+| tt | IRST, IRSTB | 1.02 | 8.70 | 0.58 | 8.18 | 0.59, 2.62 | 14.42, 0.92 |
+| tt | CLK_HV | 0.41 | 2.82 | 0.18 | 2.41 | 0.39, 0.97 | 3.00, 0.21 |
+| ss_cold | S, SB | 0.94 | 6.02 | 0.61 | 5.76 | 0.41, 1.30 | 8.19, 0.96 |
+| ss_cold | IRST, IRSTB | 1.76 | 10.34 | 1.07 | 9.70 | 0.88, 2.65 | 15.97, 1.79 |
+| ss_cold | CLK_HV | 0.63 | 3.65 | 0.31 | 3.19 | 0.51, 0.99 | 3.20, 0.39 |
+| ff_hot | S, SB | 0.39 | 4.46 | 0.24 | 4.27 | 0.21, 1.38 | 7.21, 0.34 |
+| ff_hot | IRST, IRSTB | 0.73 | 8.00 | 0.40 | 7.50 | 0.46, 2.70 | 13.75, 0.64 |
+| ff_hot | CLK_HV | 0.31 | 2.49 | 0.12 | 2.11 | 0.33, 0.97 | 2.94, 0.15 |
+| sf_cold | S, SB | 0.83 | 4.37 | 0.59 | 4.08 | 0.36, 1.12 | 6.05, 0.99 |
+| sf_cold | IRST, IRSTB | 1.55 | 7.50 | 1.04 | 6.83 | 0.75, 2.24 | 11.61, 1.81 |
+| sf_cold | CLK_HV | 0.53 | 2.68 | 0.28 | 2.28 | 0.37, 0.84 | 2.45, 0.41 |
+| fs_lv_hot | S, SB | 0.43 | 5.99 | 0.24 | 5.90 | 0.27, 1.60 | 9.63, 0.31 |
+| fs_lv_hot | IRST, IRSTB | 0.82 | 10.84 | 0.39 | 10.48 | 0.61, 3.18 | 18.60, 0.59 |
+| fs_lv_hot | CLK_HV | 0.39 | 3.29 | 0.13 | 2.86 | 0.47, 1.15 | 3.80, 0.15 |
 
-The `steering_tran` hand runs used typical resistors, capacitors and HBTs. Each LATCH pulse is 5 ns at half height with 0.5 ns edges, fed through 1 kOhm, and the pointer walks over all seven lines before every line is turned against the latched value for a hold of 125 µs.
+Every shifter flips at every corner above (`flips = 1`). The overlap of S_k and SB_k above 1.3 V is 1.16 ns at tt, 0.93 ns at ss_cold, 1.37 ns at ff_hot and 1.28 ns at sf_cold, and the gap below it 0.11, 0.22, 0.07 and 0.02 ns. The CLK_HV load is the three gates on the present `phase_gen` input (PMOS 2, 2 and 4 µm, NMOS 1, 2 and 1 µm).
