@@ -5,7 +5,16 @@ set clk_period 125000.0
 set io_share 0.2
 
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty 0.1 [get_clocks clk]
+
+# The latch pulse comes back from the phase generator 100 to 250 ns after each rising edge of
+# clk. Its waveform starts at the earliest pulse and a late source latency adds the rest. The
+# offset must stay in the waveform, because a pulse drawn at 0 ns with all of the window as
+# latency makes the removal of rst_sync_n at the rising edge look like a 250 ns hold miss.
+create_clock -name latch -period $clk_period -waveform {100.0 110.0} [get_ports latch]
+set_clock_latency -source -early 0.0 [get_clocks latch]
+set_clock_latency -source -late 150.0 [get_clocks latch]
+
+set_clock_uncertainty 0.1 [get_clocks {clk latch}]
 
 # ports
 set data_inputs [get_ports {rst_n bs}]
