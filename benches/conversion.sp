@@ -26,17 +26,28 @@ vrst rst_in 0 pwl(0 0 {release} 0 {release + 5n} {vddd})
 rrst rst_in rst_n 200
 
 * control logic in Icarus; vectors are written most significant bit first
-aadc [bs_lv rst_n clk] [d_bs d_rst d_clk] to_logic
-acos [d_bs d_rst d_clk] [d_frame d_bs_out d_int_rst d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] null control
-adac [d_frame d_bs_out d_int_rst d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] [frame bs_out int_rst p6 p5 p4 p3 p2 p1 p0] from_logic
+aadc [latch_lv bs_lv rst_n clk] [d_latch d_bs d_rst d_clk] to_logic
+acos [d_latch d_bs d_rst d_clk] [d_frame d_bs_out d_int_rst d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] null control
+adac [d_frame d_bs_out d_int_rst d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0] [frame bs_out int_rst_d p6_d p5_d p4_d p3_d p2_d p1_d p0_d] from_logic
 .model to_logic adc_bridge(in_low=0.6 in_high=0.6 rise_delay=100p fall_delay=100p)
 .model from_logic dac_bridge(out_low=0 out_high={vddd} t_rise=200p t_fall=200p)
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/tobel_therm_cosim.vvp"]
 
-xdut vdda 0 vddd 0 clk int_rst p0 p1 p2 p3 p4 p5 p6 bs_lv tobel_therm
+* The logic's output cells drive the level shifters through their own output resistance.
+rint_rst int_rst_d int_rst 2k
+rp0 p0_d p0 2k
+rp1 p1_d p1 2k
+rp2 p2_d p2 2k
+rp3 p3_d p3 2k
+rp4 p4_d p4 2k
+rp5 p5_d p5 2k
+rp6 p6_d p6 2k
+
+xdut vdda 0 vddd 0 clk int_rst p0 p1 p2 p3 p4 p5 p6 bs_lv latch_lv tobel_therm
 
 * the SoC's inputs on the macro's outputs
 cbs bs_lv 0 10f
+clatch latch_lv 0 10f
 cframe frame 0 10f
 cbsout bs_out 0 10f
 
@@ -52,7 +63,7 @@ cbsout bs_out 0 10f
 set num_threads=1
 set reltol_tran = "$&reltol_tran"
 option reltol=$reltol_tran klu
-save clk frame bs_out vdda#branch xdut.vcm xdut.vl xdut.vr xdut.el xdut.p1 xdut.p1e xdut.p2 xdut.p2e xdut.strobe xdut.latch xdut.swap xdut.bsq xdut.irst xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.w1p xdut.w1n xdut.w2p xdut.w2n
+save clk frame bs_out vdda#branch xdut.vcm xdut.vl xdut.vr xdut.el xdut.p1 xdut.p1e xdut.p2 xdut.p2e xdut.strobe xdut.swap xdut.bsq xdut.irst xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.sb0 xdut.sb1 xdut.sb2 xdut.sb3 xdut.sb4 xdut.sb5 xdut.sb6 xdut.irstb xdut.w1p xdut.w1n xdut.w2p xdut.w2n
 run
 rusage trantime traniter tranpoints
 let idd = vdda#branch
@@ -64,7 +75,6 @@ let p1e = v(xdut.p1e)
 let p2 = v(xdut.p2)
 let p2e = v(xdut.p2e)
 let strobe = v(xdut.strobe)
-let latch = v(xdut.latch)
 let swap = v(xdut.swap)
 let bsq = v(xdut.bsq)
 let irst = v(xdut.irst)
@@ -75,6 +85,14 @@ let s3 = v(xdut.s3)
 let s4 = v(xdut.s4)
 let s5 = v(xdut.s5)
 let s6 = v(xdut.s6)
+let sb0 = v(xdut.sb0)
+let sb1 = v(xdut.sb1)
+let sb2 = v(xdut.sb2)
+let sb3 = v(xdut.sb3)
+let sb4 = v(xdut.sb4)
+let sb5 = v(xdut.sb5)
+let sb6 = v(xdut.sb6)
+let irstb = v(xdut.irstb)
 let vcm = v(xdut.vcm)
 let w1p = v(xdut.w1p)
 let w1n = v(xdut.w1n)
@@ -82,6 +100,6 @@ let w2p = v(xdut.w2p)
 let w2n = v(xdut.w2n)
 set wr_vecnames
 set wr_singlescale
-wrdata conversion.dat clk frame bs_out vl vr el idd p1 p1e p2 p2e strobe latch swap bsq irst s0 s1 s2 s3 s4 s5 s6 w1p w1n w2p w2n vcm
+wrdata conversion.dat clk frame bs_out vl vr el idd p1 p1e p2 p2e strobe swap bsq irst irstb s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 w1p w1n w2p w2n vcm
 .endc
 .end

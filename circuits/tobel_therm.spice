@@ -2,35 +2,25 @@
 .include bias.spice
 .include front_end.spice
 .include level_shifter.spice
-.include steering.spice
 .include phase_gen.spice
 .include integrator1.spice
 .include integrator2.spice
 .include comparator.spice
 
-.subckt tobel_therm VDDA VSSA VDDD VSSD CLK INT_RST PTR0 PTR1 PTR2 PTR3 PTR4 PTR5 PTR6 BS_LV
+.subckt tobel_therm VDDA VSSA VDDD VSSD CLK INT_RST PTR0 PTR1 PTR2 PTR3 PTR4 PTR5 PTR6 BS_LV LATCH_LV
 
-* logic-side buffers
-xbufclk clk_buf CLK VDDD VSSD sg13g2_buf_1
-xbufrst rst_buf INT_RST VDDD VSSD sg13g2_buf_1
-xbufptr0 ptr_buf0 PTR0 VDDD VSSD sg13g2_buf_1
-xbufptr1 ptr_buf1 PTR1 VDDD VSSD sg13g2_buf_1
-xbufptr2 ptr_buf2 PTR2 VDDD VSSD sg13g2_buf_1
-xbufptr3 ptr_buf3 PTR3 VDDD VSSD sg13g2_buf_1
-xbufptr4 ptr_buf4 PTR4 VDDD VSSD sg13g2_buf_1
-xbufptr5 ptr_buf5 PTR5 VDDD VSSD sg13g2_buf_1
-xbufptr6 ptr_buf6 PTR6 VDDD VSSD sg13g2_buf_1
-
-* level shifters
-xlsclk VDDA VDDD VSSA clk_buf clk_hv clk_hvb level_shifter
-xlsrst VDDA VDDD VSSA rst_buf rst_hv rst_hvb level_shifter
-xlsptr0 VDDA VDDD VSSA ptr_buf0 ptr_hv0 ptr_hvb0 level_shifter
-xlsptr1 VDDA VDDD VSSA ptr_buf1 ptr_hv1 ptr_hvb1 level_shifter
-xlsptr2 VDDA VDDD VSSA ptr_buf2 ptr_hv2 ptr_hvb2 level_shifter
-xlsptr3 VDDA VDDD VSSA ptr_buf3 ptr_hv3 ptr_hvb3 level_shifter
-xlsptr4 VDDA VDDD VSSA ptr_buf4 ptr_hv4 ptr_hvb4 level_shifter
-xlsptr5 VDDA VDDD VSSA ptr_buf5 ptr_hv5 ptr_hvb5 level_shifter
-xlsptr6 VDDA VDDD VSSA ptr_buf6 ptr_hv6 ptr_hvb6 level_shifter
+* level shifters, driven by the logic's own outputs
+* Each pointer shifter drives its unit's switch pair itself (OUT the unit bus, OUTB the six bus),
+* and the reset shifter both integrators' reset switches.
+xlsclk VDDA VDDD VSSA CLK clk_hv clk_hvb level_shifter
+xlsrst VDDA VDDD VSSA INT_RST irst irstb level_shifter
+xlsptr0 VDDA VDDD VSSA PTR0 s0 sb0 level_shifter
+xlsptr1 VDDA VDDD VSSA PTR1 s1 sb1 level_shifter
+xlsptr2 VDDA VDDD VSSA PTR2 s2 sb2 level_shifter
+xlsptr3 VDDA VDDD VSSA PTR3 s3 sb3 level_shifter
+xlsptr4 VDDA VDDD VSSA PTR4 s4 sb4 level_shifter
+xlsptr5 VDDA VDDD VSSA PTR5 s5 sb5 level_shifter
+xlsptr6 VDDA VDDD VSSA PTR6 s6 sb6 level_shifter
 
 * bias and front end
 xbias VDDA VSSA vbp vbpc ib1 ib2 vcm bias
@@ -39,9 +29,8 @@ xfe VDDA VSSA vbp vbpc s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 swap swa
 rel el VSSA 0.5  ; wire estimate
 rer er VSSA 0.5  ; wire estimate
 
-* pointer steering and phases
-xsteer VDDA VSSA ptr_hv0 ptr_hv1 ptr_hv2 ptr_hv3 ptr_hv4 ptr_hv5 ptr_hv6 latch s0 s1 s2 s3 s4 s5 s6 sb0 sb1 sb2 sb3 sb4 sb5 sb6 steering
-xphase VDDA VSSA clk_hv rst_hv bs p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch swap swapb bsq bsqb irst irstb phase_gen
+* phases
+xphase VDDA VDDD VSSA clk_hv bs p1 p1b p1e p1eb p2 p2b p2e p2eb strobe LATCH_LV swap swapb bsq bsqb phase_gen
 
 * modulator
 xint1 VDDA VSSA vl vr el vcm ib1 w1p w1n p1 p1b p1e p1eb p2 p2b p2e p2eb bsq bsqb irst irstb integrator1
@@ -57,14 +46,6 @@ cwvl vl VSSA 50f  ; wire estimate, front end to both banks
 cwvr vr VSSA 50f  ; wire estimate
 cwel el VSSA 30f  ; wire estimate
 cwclk clk_hv VSSA 20f  ; wire estimate
-cwrst rst_hv VSSA 20f  ; wire estimate
-cwptr0 ptr_hv0 VSSA 20f  ; wire estimate
-cwptr1 ptr_hv1 VSSA 20f  ; wire estimate
-cwptr2 ptr_hv2 VSSA 20f  ; wire estimate
-cwptr3 ptr_hv3 VSSA 20f  ; wire estimate
-cwptr4 ptr_hv4 VSSA 20f  ; wire estimate
-cwptr5 ptr_hv5 VSSA 20f  ; wire estimate
-cwptr6 ptr_hv6 VSSA 20f  ; wire estimate
 cws0 s0 VSSA 20f  ; wire estimate
 cws1 s1 VSSA 20f  ; wire estimate
 cws2 s2 VSSA 20f  ; wire estimate
@@ -89,7 +70,7 @@ cwp2b p2b VSSA 100f  ; wire estimate
 cwp2e p2e VSSA 100f  ; wire estimate
 cwp2eb p2eb VSSA 100f  ; wire estimate
 cwstrobe strobe VSSA 30f  ; wire estimate
-cwlatch latch VSSA 50f  ; wire estimate
+cwlatch LATCH_LV VSSA 10f  ; wire estimate, to the logic
 cwswap swap VSSA 50f  ; wire estimate
 cwswapb swapb VSSA 50f  ; wire estimate
 cwbsq bsq VSSA 50f  ; wire estimate

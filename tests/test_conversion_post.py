@@ -33,7 +33,6 @@ def synthetic(bits):
         high("p2e", f + 2.0e-6, r_next + 0.2e-6)
         high("p2", f + 2.0e-6, r_next + 0.4e-6)
         high("strobe", r + 0.8e-6, r + 1.6e-6)
-        high("latch", r + 1.0e-6, r + 1.4e-6)
         if k < RESET:
             high("irst", r + 1.2e-6, r_next + 1.2e-6)
         high("bsq", f + 0.8e-6, r_next + 62.5e-6 + 0.8e-6) if bit else None
@@ -57,6 +56,10 @@ def synthetic(bits):
         columns["vl"][phase2] = 1e-3 + VBE + (0 if bit else 0.046)
         columns["vr"][phase2] = columns["vl"][phase2] + (0.047 if bit else -0.045)
     columns["idd"][:] = -50e-6
+    # the level shifters' core nodes, the complements of their outputs
+    for k in range(7):
+        columns[f"sb{k}"] = VDD - columns[f"s{k}"]
+    columns["irstb"] = VDD - columns["irst"]
     return {"time": time} | columns
 
 
@@ -110,7 +113,7 @@ def test_swapped_phases_fail(bits):
 def test_control_edge_inside_a_phase_gives_a_negative_gap(bits):
     data = synthetic(bits)
     late = (data["time"] >= 300e-6) & (data["time"] < 302e-6)
-    data["latch"] = np.where(late, VDD, data["latch"])
+    data["sb3"] = np.where(late, VDD - data["sb3"], data["sb3"])
     assert conversion_post.figures(data, VDD, VDDD, cycles=COUNTED)["min_gap_ns"] < -1000
 
 

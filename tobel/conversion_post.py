@@ -13,7 +13,7 @@ from .worst import worst
 
 CYCLES = 128
 PHASES = ("p1", "p1e", "p2", "p2e")
-CONTROLS = ("strobe", "latch", "swap", "bsq", "irst") + tuple(f"s{k}" for k in range(7))
+CONTROLS = ("strobe", "swap", "bsq", "irst", "irstb") + tuple(f"s{k}" for k in range(7)) + tuple(f"sb{k}" for k in range(7))
 OUTPUTS = ("w1p", "w1n", "w2p", "w2n")
 COLUMNS = ("time", "clk", "frame", "bs_out", "vl", "vr", "el", "idd", "vcm") + PHASES + CONTROLS + OUTPUTS
 # The switches that open at the end of a phase kick VL and VR by a few millivolts for about
