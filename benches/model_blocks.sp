@@ -134,7 +134,7 @@ option reltol=1e-6 vntol=1e-9 rshunt=1e12
 set failed = 0
 setplot new
 set results = $curplot
-set figures = ( vbe_sum dvbe_sum pointers current_low current_high opamp_offset_v vn_dvbe_v vn_vbe_v cap_left cap_right cap_vbe ota1_gain ota2_gain ota2_vod comparator_offset_v )
+set figures = ( vbe_sum dvbe_sum pointers current_low current_high opamp_offset_v vn_dvbe_v vn_vbe_v cap_left cap_right cap_vbe ota1_gain ota2_gain ota2_vod comparator_offset_v vn_ota1_phi1_v vn_ota1_phi2_v vn_ota2_phi1_v vn_ota2_phi2_v cap_int2_unit_f )
 foreach name $figures
   let $name = 1e30
 end
@@ -395,6 +395,106 @@ if $ones eq 1 and $zeros eq 1
   let {$results}.comparator_offset_v = ($flip_low + $flip_high)/2
 end
 
+circbyline model blocks: OTA noise in both phases
+circbyline .include CONTINUED_HEADER
+circbyline .include SIGNOFF_NETLIST
+circbyline vdda vdda 0 {vdd}
+circbyline iib1 vdda ib1 dc $ib1
+circbyline iib2 vdda ib2 dc $ib2
+circbyline vcm vcm 0 dc $vcm
+circbyline vnin nin 0 dc 0 ac 1
+circbyline rnin nin 0 1k
+circbyline vp1 p1src 0 {vdd}
+circbyline rp1 p1src p1 1k
+circbyline vp2 p2 0 0
+circbyline vq1 q1 0 0
+circbyline vq2 q2src 0 {vdd}
+circbyline rq2 q2src q2 1k
+circbyline xa1 vdda 0 a1p a1n a1n a1p ib1 vcm p1 p2 ota1
+circbyline xa1p a1p 0 cap_cmim w=16u l=16u m=6
+circbyline xa1n a1n 0 cap_cmim w=16u l=16u m=6
+circbyline xb1 vdda 0 b1p b1n b1op b1on ib1 vcm q1 q2 ota1
+circbyline xb1p b1p 0 cap_cmim w=16u l=16u m=6
+circbyline xb1n b1n 0 cap_cmim w=16u l=16u m=6
+circbyline xb1ip b1p b1on cap_cmim w=16u l=16u m=4
+circbyline xb1in b1n b1op cap_cmim w=16u l=16u m=4
+circbyline xb1lp b1op 0 cap_cmim w=8u l=8u m=3
+circbyline xb1ln b1on 0 cap_cmim w=8u l=8u m=3
+circbyline lb1p b1on b1p 1e9
+circbyline lb1n b1op b1n 1e9
+circbyline xa2 vdda 0 a2p a2n a2op a2on ib2 vcm p1 p2 ota2
+circbyline xa2p a2p 0 cap_cmim w=8u l=8u m=3
+circbyline xa2n a2n 0 cap_cmim w=8u l=8u m=3
+circbyline xa2ip a2p a2on cap_cmim w=8u l=8u m=6
+circbyline xa2in a2n a2op cap_cmim w=8u l=8u m=6
+circbyline la2p a2on a2p 1e9
+circbyline la2n a2op a2n 1e9
+circbyline xb2 vdda 0 b2p b2n b2op b2on ib2 vcm q1 q2 ota2
+circbyline xb2p b2p 0 cap_cmim w=8u l=8u m=12
+circbyline xb2n b2n 0 cap_cmim w=8u l=8u m=12
+circbyline xb2ip b2p b2on cap_cmim w=8u l=8u m=6
+circbyline xb2in b2n b2op cap_cmim w=8u l=8u m=6
+circbyline lb2p b2on b2p 1e9
+circbyline lb2n b2op b2n 1e9
+circbyline ecma1 cma1 0 vol='v(ib1) + (v(a1p) + v(a1n))/2 - v(vcm)'
+circbyline lcma1 cma1 xa1.vctl 1e9
+circbyline ecmb1 cmb1 0 vol='v(ib1) + (v(b1op) + v(b1on))/2 - v(vcm)'
+circbyline lcmb1 cmb1 xb1.vctl 1e9
+circbyline ecma2 cma2 0 vol='v(ib2) + (v(a2op) + v(a2on))/2 - v(vcm)'
+circbyline lcma2 cma2 xa2.vctl 1e9
+circbyline ecmb2 cmb2 0 vol='v(ib2) + (v(b2op) + v(b2on))/2 - v(vcm)'
+circbyline lcmb2 cmb2 xb2.vctl 1e9
+circbyline vu2a u2a 0 dc 0 ac 1
+circbyline xu2 u2a u2b cap_cmim w=8u l=8u
+circbyline vu2b u2b 0 0
+circbyline .end
+* Each OTA sits in its phi1 and phi2 configurations with the summing-node and output loads of
+* the integrators, switches closed as wires: their own noise is the kT/C that the model counts.
+* In phi1 OTA1 is in unity feedback on its bank and VBE or dummy unit. In phi2 it integrates
+* onto four units with integrator 2's w1 units on its outputs. OTA2 integrates onto six 8 x 8
+* units with the three w1 units on its summing nodes in phi1 and twelve in phi2. The inductors
+* and E sources set the DC points as above. The summing nodes' noise is what the capacitors
+* carry from one phase to the next; as for the packets, it starts at 1 kHz. The default solver
+* stays, because KLU breaks .noise.
+option reltol=1e-6 vntol=1e-9
+set before = $curplot
+noise v(a1p,a1n) vnin dec 10 1k 1g
+set after = $curplot
+strcmp new_plot $before $after
+if $new_plot ne 0
+  let {$results}.vn_ota1_phi1_v = onoise_total
+end
+set before = $curplot
+noise v(b1p,b1n) vnin dec 10 1k 1g
+set after = $curplot
+strcmp new_plot $before $after
+if $new_plot ne 0
+  let {$results}.vn_ota1_phi2_v = onoise_total
+end
+set before = $curplot
+noise v(a2p,a2n) vnin dec 10 1k 1g
+set after = $curplot
+strcmp new_plot $before $after
+if $new_plot ne 0
+  let {$results}.vn_ota2_phi1_v = onoise_total
+end
+set before = $curplot
+noise v(b2p,b2n) vnin dec 10 1k 1g
+set after = $curplot
+strcmp new_plot $before $after
+if $new_plot ne 0
+  let {$results}.vn_ota2_phi2_v = onoise_total
+end
+
+* integrator 2's unit at 10 Hz
+set before = $curplot
+ac lin 1 10 10
+set after = $curplot
+strcmp new_plot $before $after
+if $new_plot ne 0
+  let {$results}.cap_int2_unit_f = imag(i(vu2b))/(2*pi*10)
+end
+
 * figures
 setplot $results
 foreach name $figures
@@ -424,6 +524,7 @@ if $failed eq 0
     let i = i + 1
   end
   print current_spread opamp_offset_v alpha cap_unit_f ota1_gain ota2_gain int2_offset_v comparator_offset_v vn_dvbe_v vn_vbe_v
+  print cap_int2_unit_f vn_ota1_phi1_v vn_ota1_phi2_v vn_ota2_phi1_v vn_ota2_phi2_v
 end
 .endc
 .end

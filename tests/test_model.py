@@ -25,7 +25,8 @@ def blocks(**changes):
     celsius, vbe, dvbe = ideal_sweep()
     figures = dict(temperatures_c=list(celsius), vbe_v=list(vbe), dvbe_v=list(dvbe), alpha=10.0, cap_unit_f=387e-15,
                    ota1_gain=4.8e3, ota2_gain=3.8e4, int2_offset_v=0.0, comparator_offset_v=0.0,
-                   opamp_offset_v=0.0, vn_dvbe_v=40e-6, vn_vbe_v=30e-6)
+                   opamp_offset_v=0.0, vn_dvbe_v=40e-6, vn_vbe_v=30e-6, cap_int2_unit_f=97e-15,
+                   vn_ota1_phi1_v=0.0, vn_ota1_phi2_v=0.0, vn_ota2_phi1_v=0.0, vn_ota2_phi2_v=0.0)
     figures.update(changes)
     return figures
 
@@ -100,14 +101,56 @@ def test_trim_zeroes_the_error_at_37_and_takes_out_a_ptat_vbe_spread():
 
 
 def test_kt_over_c_and_front_end_noise_per_cycle():
-    parameters = model.Parameters.from_blocks(blocks(vn_dvbe_v=0.0, vn_vbe_v=0.0))
+    parameters = replace(model.Parameters.from_blocks(blocks(vn_dvbe_v=0.0, vn_vbe_v=0.0)), cap_int2_unit_f=math.inf)
     # 24 kT/C of 387 fF at 27 C
-    assert model.cycle_noise(parameters, VBE, DVBE, 27.0) == pytest.approx((0.5069e-3, 0.5069e-3), rel=1e-3)
+    assert model.cycle_noise(parameters, VBE, DVBE, 27.0) == pytest.approx((0.5069e-3, 0.5069e-3, 0), rel=1e-3)
 
     front_end = replace(parameters, cap_unit_f=math.inf, vn_dvbe_v=0.7e-3 * math.sqrt(2) / 10, vn_vbe_v=0.3e-3)
-    dvbe_cycle, vbe_cycle = model.cycle_noise(front_end, VBE, DVBE, 27.0)
+    dvbe_cycle, vbe_cycle, _ = model.cycle_noise(front_end, VBE, DVBE, 27.0)
     assert dvbe_cycle == pytest.approx(0.7e-3, rel=1e-9)
     assert vbe_cycle == pytest.approx(math.hypot(0.7e-3, 0.3e-3), rel=1e-9)
+
+
+def quiet(**noise):
+    """Parameters with no kT/C and no front-end noise, and the OTA noise given."""
+    parameters = model.Parameters.from_blocks(blocks(vn_dvbe_v=0.0, vn_vbe_v=0.0, **noise))
+    return replace(parameters, cap_unit_f=math.inf, cap_int2_unit_f=math.inf)
+
+
+def test_ota1_noise_of_both_phases_reaches_e_six_times():
+    one_phase = quiet(vn_ota1_phi1_v=100e-6)
+    assert model.cycle_noise(one_phase, VBE, DVBE, 27.0) == pytest.approx((0.6e-3, 0.6e-3, 0), rel=1e-9)
+    both = replace(one_phase, vn_ota1_phi2_v=75e-6)
+    assert model.cycle_noise(both, VBE, DVBE, 27.0)[0] == pytest.approx(0.75e-3, rel=1e-9)
+
+
+def test_integrator_two_noise_at_w2():
+    # 60 kT/C of 97 fF at 27 C over 6 squared units: 0.2668 mV
+    ktc = replace(quiet(), cap_int2_unit_f=97e-15)
+    assert model.cycle_noise(ktc, VBE, DVBE, 27.0) == pytest.approx((0, 0, 0.2668e-3), rel=1e-3)
+    # 3/6 of phi1's 0.2 mV and 12/6 of phi2's 0.1 mV
+    ota2 = replace(ktc, cap_int2_unit_f=math.inf, vn_ota2_phi1_v=0.2e-3, vn_ota2_phi2_v=0.1e-3)
+    assert model.cycle_noise(ota2, VBE, DVBE, 27.0)[2] == pytest.approx(math.hypot(0.1e-3, 0.2e-3), rel=1e-9)
+    swapped = replace(ota2, vn_ota2_phi1_v=0.1e-3, vn_ota2_phi2_v=0.2e-3)
+    assert model.cycle_noise(swapped, VBE, DVBE, 27.0)[2] == pytest.approx(math.hypot(0.05e-3, 0.4e-3), rel=1e-9)
+
+
+def test_w2_noise_estimate_agrees_with_monte_carlo():
+    # 20 mV a cycle at w2 alone, well above the quantisation: sqrt(800) / (k2 sum w) of it reaches mu
+    parameters = quiet(vn_ota2_phi2_v=10e-3)
+    estimate = model.noise_mk(parameters, VBE, DVBE, 27.0)
+    assert estimate == pytest.approx(1e3 * reading.A * 20e-3 * model.w2_noise_gain(800) / (VBE + 10 * DVBE), rel=1e-9)
+    assert model.noise_mk_monte_carlo(parameters, VBE, DVBE, 27.0, seed=3) == pytest.approx(estimate, rel=0.15)
+
+
+def test_noise_parts_add_to_the_estimate():
+    parameters = model.Parameters.from_blocks(blocks(vn_ota1_phi1_v=100e-6, vn_ota1_phi2_v=88e-6,
+                                                     vn_ota2_phi1_v=120e-6, vn_ota2_phi2_v=87e-6))
+    parts = model.noise_parts_mk(parameters, VBE, DVBE, 27.0)
+    assert set(parts) == {"ktc1", "front_end", "ota1", "ktc2", "ota2"}
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    assert total == pytest.approx(model.noise_mk(parameters, VBE, DVBE, 27.0), rel=1e-9)
+    assert parts["ota1"] > parts["ktc1"] > parts["ktc2"]
 
 
 def test_noise_estimate_at_800_cycles():

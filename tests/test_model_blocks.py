@@ -29,7 +29,9 @@ def test_complete_log_gives_every_scalar_with_its_sign():
     assert set(figures) == {"temperatures_c", "vbe_v", "dvbe_v", *model_blocks.SCALARS}
     expected = {"opamp_offset_v": -2.32e-4, "alpha": 10.0094, "cap_unit_f": 3.8644e-13, "ota1_gain": 4896.7,
                 "ota2_gain": 39387.2, "int2_offset_v": -4.58e-4, "comparator_offset_v": 2.2e-3,
-                "vn_dvbe_v": 3.888e-5, "vn_vbe_v": 3.335e-5}
+                "vn_dvbe_v": 3.888e-5, "vn_vbe_v": 3.335e-5, "cap_int2_unit_f": 9.728e-14,
+                "vn_ota1_phi1_v": 1.003e-4, "vn_ota1_phi2_v": 8.787e-5, "vn_ota2_phi1_v": 1.209e-4,
+                "vn_ota2_phi2_v": 8.707e-5}
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-9), name
 
@@ -112,4 +114,4 @@ def test_the_bench_deck_keeps_no_placeholder(tmp_path):
     text = write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", root).read_text()
     for placeholder in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "CONTINUED_HEADER", "../circuits"):
         assert placeholder not in text
-    assert text.count(f".include {tmp_path / 'cells.spice'}") == 3
+    assert text.count(f".include {tmp_path / 'cells.spice'}") == 4

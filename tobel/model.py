@@ -25,13 +25,23 @@ INT2_PHI2_RATIO = 12 / 6
 
 # kT/C events of integrator 1 a cycle, in kT/C of one unit: both five-unit banks and the VBE
 # unit and its dummy, each sampled at the end of phi1 and of phi2 (2 x 10 + 2 x 2). The ballast
-# units carry no charge to the summing nodes. OTA noise and integrator 2 are left out.
+# units carry no charge to the summing nodes.
 KTC_UNITS = 24
 
+# Integrator 2 samples its three w1 units and its twelve bank and VBE units a side at the end of
+# phi1 and of phi2, 2 x 2 x (3 + 12) events of kT/C of its own unit, against six integrating units.
+KTC2_UNITS = 60
+INT2_UNITS = 6
+
+# Six units a side on integrator 1's summing nodes carry OTA1's noise of each phase into e.
+INT1_SAMPLING_UNITS = 6
+
 SCALARS = ("alpha", "cap_unit_f", "ota1_gain", "ota2_gain", "int2_offset_v", "comparator_offset_v",
-           "opamp_offset_v", "vn_dvbe_v", "vn_vbe_v")
+           "opamp_offset_v", "vn_dvbe_v", "vn_vbe_v", "cap_int2_unit_f", "vn_ota1_phi1_v", "vn_ota1_phi2_v",
+           "vn_ota2_phi1_v", "vn_ota2_phi2_v")
 SWEEP = ("temperatures_c", "vbe_v", "dvbe_v")
-POSITIVE = ("vbe_v", "dvbe_v", "alpha", "cap_unit_f", "ota1_gain", "ota2_gain")
+POSITIVE = ("vbe_v", "dvbe_v", "alpha", "cap_unit_f", "cap_int2_unit_f", "ota1_gain", "ota2_gain")
+NOISE = ("vn_dvbe_v", "vn_vbe_v", "vn_ota1_phi1_v", "vn_ota1_phi2_v", "vn_ota2_phi1_v", "vn_ota2_phi2_v")
 
 
 @dataclass(frozen=True)
@@ -48,6 +58,11 @@ class Parameters:
     opamp_offset_v: float  # for the record, it acts through vbe_v and dvbe_v
     vn_dvbe_v: float
     vn_vbe_v: float
+    cap_int2_unit_f: float
+    vn_ota1_phi1_v: float
+    vn_ota1_phi2_v: float
+    vn_ota2_phi1_v: float
+    vn_ota2_phi2_v: float
 
     @classmethod
     def from_blocks(cls, blocks):
@@ -87,10 +102,11 @@ class Parameters:
                       vbe_v=np.atleast_1d(np.array(vbe_v, dtype=float)),
                       dvbe_v=np.atleast_1d(np.array(dvbe_v, dtype=float)),
                       alpha=float(reading.ALPHA), cap_unit_f=math.inf, ota1_gain=math.inf, ota2_gain=math.inf,
-                      int2_offset_v=0.0, comparator_offset_v=0.0, opamp_offset_v=0.0, vn_dvbe_v=0.0, vn_vbe_v=0.0)
+                      int2_offset_v=0.0, comparator_offset_v=0.0, opamp_offset_v=0.0, cap_int2_unit_f=math.inf)
+        values.update({key: 0.0 for key in NOISE})
         if len({values[key].size for key in SWEEP}) != 1:
             raise ValueError("temperatures, VBE and dVBE differ in length")
-        return cls._checked(values, unbounded=("cap_unit_f", "ota1_gain", "ota2_gain"))
+        return cls._checked(values, unbounded=("cap_unit_f", "cap_int2_unit_f", "ota1_gain", "ota2_gain"))
 
     @classmethod
     def _checked(cls, values, unbounded=()):
@@ -100,7 +116,7 @@ class Parameters:
         for key in POSITIVE:
             if not np.all(values[key] > 0):
                 raise ValueError(f"{key} must be positive: {values[key]}")
-        for key in ("vn_dvbe_v", "vn_vbe_v"):
+        for key in NOISE:
             if values[key] < 0:
                 raise ValueError(f"{key} is negative: {values[key]}")
         if np.any(np.diff(values["temperatures_c"]) <= 0):
@@ -125,8 +141,8 @@ def integrate(w, step, gain, ratio):
 def bitstream(parameters, vbe, dvbe, cycles, noise=None):
     """Bits of conversions from reset states, one per element of vbe and dvbe, cycle last.
 
-    noise, if given, is a pair of arrays (added to e in a dVBE cycle, in a VBE cycle) with
-    the cycle as their last axis.
+    noise, if given, is a triple of arrays with the cycle as their last axis: added to e in a
+    dVBE cycle, to e in a VBE cycle, and to w2 at the end of each cycle.
     """
     p = parameters
     vbe, dvbe = np.broadcast_arrays(np.asarray(vbe, dtype=float), np.asarray(dvbe, dtype=float))
@@ -148,6 +164,8 @@ def bitstream(parameters, vbe, dvbe, cycles, noise=None):
         w2 = integrate(w2, K2 * w1 - INT2_PHI1_RATIO * p.int2_offset_v, p.ota2_gain, INT2_PHI1_RATIO)
         w1 = integrate(w1, K1 * e, p.ota1_gain, INT1_RATIO)
         w2 = integrate(w2, K2 * B * e - INT2_PHI2_RATIO * p.int2_offset_v, p.ota2_gain, INT2_PHI2_RATIO)
+        if noise is not None:
+            w2 = w2 + noise[2][..., n]
     return bits
 
 
@@ -175,6 +193,12 @@ def sweep_at(parameters, temperature_c):
     return float(vbe), float(dvbe)
 
 
+def ratio_at(parameters, temperature_c, cycles):
+    """Decoded mu of one conversion at a temperature of the sweep, every non-ideality included."""
+    vbe, dvbe = sweep_at(parameters, temperature_c)
+    return conversion(parameters, vbe, dvbe, cycles)
+
+
 def trim_constant(mu_at_trim, trim_c=TRIM_C):
     """The constant c added to 1/mu that makes a conversion at trim_c read trim_c.
 
@@ -189,16 +213,34 @@ def trimmed(mu, constant):
     return 1 / (1 / np.asarray(mu) + constant)
 
 
-def cycle_noise(parameters, vbe, dvbe, temperature_c):
-    """rms noise of e in a dVBE cycle and in a VBE cycle, in volts.
+def noise_terms(parameters, temperature_c):
+    """Variances a cycle of each noise source: at e in V^2 (ktc1, front_end_dvbe, front_end_vbe,
+    ota1) and at w2 in V^2 (ktc2, ota2).
 
     dVBE is half the difference of two samples of V(VR) - V(VL), so the bank adds
-    alpha * vn_dvbe / sqrt(2) in every cycle. A VBE cycle also samples V(VL) - V(EL) once.
+    alpha^2 vn_dvbe^2 / 2 in every cycle, and a VBE cycle also samples V(VL) - V(EL) once.
+    Integrator 1's summing nodes hold OTA1's noise of the end of phi1 and of phi2 on six units
+    a side, which correlated double sampling subtracts, so both add. Integrator 2 takes its
+    summing nodes' noise into w2 as it takes the offset, with 3/6 of it in phi1 and 12/6 in phi2.
     """
     p = parameters
-    ktc = KTC_UNITS * BOLTZMANN * (temperature_c + KELVIN) / p.cap_unit_f
-    dvbe_cycle = ktc + (p.alpha * p.vn_dvbe_v) ** 2 / 2
-    return math.sqrt(dvbe_cycle), math.sqrt(dvbe_cycle + p.vn_vbe_v ** 2)
+    kt = BOLTZMANN * (temperature_c + KELVIN)
+    return {
+        "ktc1": KTC_UNITS * kt / p.cap_unit_f,
+        "front_end_dvbe": (p.alpha * p.vn_dvbe_v) ** 2 / 2,
+        "front_end_vbe": p.vn_vbe_v ** 2,
+        "ota1": INT1_SAMPLING_UNITS ** 2 * (p.vn_ota1_phi1_v ** 2 + p.vn_ota1_phi2_v ** 2),
+        "ktc2": KTC2_UNITS * kt / (INT2_UNITS ** 2 * p.cap_int2_unit_f),
+        "ota2": (INT2_PHI1_RATIO * p.vn_ota2_phi1_v) ** 2 + (INT2_PHI2_RATIO * p.vn_ota2_phi2_v) ** 2,
+    }
+
+
+def cycle_noise(parameters, vbe, dvbe, temperature_c):
+    """rms noise a cycle of e in a dVBE cycle and in a VBE cycle, and of w2, in volts."""
+    terms = noise_terms(parameters, temperature_c)
+    dvbe_cycle = terms["ktc1"] + terms["front_end_dvbe"] + terms["ota1"]
+    return (math.sqrt(dvbe_cycle), math.sqrt(dvbe_cycle + terms["front_end_vbe"]),
+            math.sqrt(terms["ktc2"] + terms["ota2"]))
 
 
 def noise_gain(cycles):
@@ -207,26 +249,44 @@ def noise_gain(cycles):
     return math.sqrt(np.sum(w ** 2)) / w.sum()
 
 
+def w2_noise_gain(cycles):
+    """sqrt(N) / (k2 sum w): noise added to w2 every cycle reaches mu unweighted."""
+    return math.sqrt(cycles) / (K2 * weights(cycles).sum())
+
+
 def noise_mk(parameters, vbe, dvbe, temperature_c, cycles=CYCLES):
     """Conversion noise, 1 sigma in mK, an estimate.
 
     ngspice has no periodic noise analysis and its devices are silent in transient, so the
-    front end's noise comes from .noise and the switches' from kT/C, per cycle at e, then
-    through the decoder's noise gain to mu and through dT/dmu = A to temperature.
+    front end's and the OTAs' noise comes from .noise and the switches' from kT/C, per cycle
+    at e and at w2, then through the decoder's noise gains to mu and through dT/dmu = A to
+    temperature.
     """
-    sigma_dvbe, sigma_vbe = cycle_noise(parameters, vbe, dvbe, temperature_c)
+    sigma_dvbe, sigma_vbe, sigma_w2 = cycle_noise(parameters, vbe, dvbe, temperature_c)
     mu = mu_of(vbe, dvbe, parameters.alpha)
     sigma_e = math.sqrt((1 - mu) * sigma_dvbe ** 2 + mu * sigma_vbe ** 2)
-    sigma_mu = noise_gain(cycles) * sigma_e / (vbe + parameters.alpha * dvbe)
+    reference = vbe + parameters.alpha * dvbe
+    sigma_mu = math.hypot(noise_gain(cycles) * sigma_e, w2_noise_gain(cycles) * sigma_w2) / reference
     return 1e3 * reading.A * sigma_mu
 
 
+def noise_parts_mk(parameters, vbe, dvbe, temperature_c, cycles=CYCLES):
+    """The same estimate split by source, each in mK alone; they add in quadrature."""
+    terms = noise_terms(parameters, temperature_c)
+    mu = mu_of(vbe, dvbe, parameters.alpha)
+    scale = 1e3 * reading.A / (vbe + parameters.alpha * dvbe)
+    at_e = {"ktc1": terms["ktc1"], "front_end": terms["front_end_dvbe"] + mu * terms["front_end_vbe"],
+            "ota1": terms["ota1"]}
+    parts = {name: scale * noise_gain(cycles) * math.sqrt(value) for name, value in at_e.items()}
+    parts |= {name: scale * w2_noise_gain(cycles) * math.sqrt(terms[name]) for name in ("ktc2", "ota2")}
+    return parts
+
+
 def noise_mk_monte_carlo(parameters, vbe, dvbe, temperature_c, cycles=CYCLES, conversions=300, seed=1):
-    """The same noise from the loop itself, with Gaussian noise of the same rms in e."""
-    sigma_dvbe, sigma_vbe = cycle_noise(parameters, vbe, dvbe, temperature_c)
+    """The same noise from the loop itself, with Gaussian noise of the same rms in e and w2."""
+    sigmas = cycle_noise(parameters, vbe, dvbe, temperature_c)
     rng = np.random.default_rng(seed)
-    noise = (sigma_dvbe * rng.standard_normal((conversions, cycles)),
-             sigma_vbe * rng.standard_normal((conversions, cycles)))
+    noise = tuple(sigma * rng.standard_normal((conversions, cycles)) for sigma in sigmas)
     mu = decoded(bitstream(parameters, vbe, dvbe, cycles, noise))
     return 1e3 * reading.A * float(np.std(mu, ddof=1))
 
@@ -254,6 +314,8 @@ def summary(parameters, cycles=CYCLES):
     after_at, after_worst = worst(dict(zip(labels, after.tolist())))
     before_at, before_worst = worst(dict(zip(labels, before.tolist())))
     noise_at, noise_worst = worst(dict(zip(labels, noise)))
+    at = labels.index(noise_at)
+    parts = noise_parts_mk(p, p.vbe_v[at], p.dvbe_v[at], noise_at, cycles)
     figures = {
         "temp_error_c": abs(after_worst),
         "worst_after_trim_at_c": after_at,
@@ -261,6 +323,7 @@ def summary(parameters, cycles=CYCLES):
         "worst_before_trim_at_c": before_at,
         "noise_mk": noise_worst,  # an estimate, because ngspice has no periodic noise analysis
         "noise_worst_at_c": noise_at,
+        **{f"noise_{name}_mk": value for name, value in parts.items()},
         "mu_at_trim": mu_trim,
         "trim_constant": constant,
     }

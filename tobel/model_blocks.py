@@ -19,7 +19,8 @@ CONTINUED_NAME = "header_continued.spice"
 KIT = "ihp-sg13g2"
 TEMPERATURES_C = tuple(range(0, 61, 5))
 # Figures that only a deck with a wrong sign or a lost branch can make zero or negative.
-POSITIVE = ("alpha", "cap_unit_f", "ota1_gain", "ota2_gain", "vn_dvbe_v", "vn_vbe_v")
+POSITIVE = ("alpha", "cap_unit_f", "cap_int2_unit_f", "ota1_gain", "ota2_gain", "vn_dvbe_v", "vn_vbe_v",
+            "vn_ota1_phi1_v", "vn_ota1_phi2_v", "vn_ota2_phi1_v", "vn_ota2_phi2_v")
 SEED = re.compile(r"\s+seed\s*=\s*\S+", re.IGNORECASE)
 INCLUDE = re.compile(r"^(?P<start>(circbyline\s+)?\.include\s+)(?P<path>\S+)\s*$", re.IGNORECASE)
 ERROR_LINE = re.compile(r"\berror\b|doanalyses|simulation\(s\) aborted|timestep too small|no such vector",
