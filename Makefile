@@ -74,7 +74,7 @@ convert: build
 # cycles. A short run gives no 128-cycle figures, so signoff reports those rows unmeasured and
 # exits non-zero, and the run counts when its post printed the cost.
 convert_short: build
-	signoff sim $(CONFIG) conversion --corner $(CORNER) --at cycles=$(CYCLES) || grep -q '^cpu_s_per_cycle' $(SIM_RUNS)/$(CORNER)_*/post.log
+	signoff sim $(CONFIG) conversion --corner $(CORNER) --at cycles=$(CYCLES) || grep -q '^cpu_s_per_cycle' $(SIM_RUNS)/$(CORNER)_*/command.log
 
 # A looser tolerance counts only where the same deck at reltol 1e-4 gives the same bits and
 # w1, w2 within microvolts over at least 16 counted cycles at tt.
@@ -87,7 +87,7 @@ tolerance_check: build
 	for reltol in 1e-4 $(LOOSE); do \
 	  signoff sim $(CONFIG) conversion --corner tt --at cycles=$(CYCLES) --at reltol_tran=$$reltol; \
 	  run=$$(ls -d $(SIM_RUNS)/tt_*); \
-	  grep -q '^cpu_s_per_cycle' $$run/post.log && cp -r $$run $(TOLERANCE)/$$reltol || exit 1; \
+	  grep -q '^cpu_s_per_cycle' $$run/command.log && cp -r $$run $(TOLERANCE)/$$reltol || exit 1; \
 	done
 	$(PYTHON) -m tobel.tolerance $(TOLERANCE)/1e-4 $(TOLERANCE)/$(LOOSE)
 

@@ -74,16 +74,25 @@ def test_known_run(bits):
     assert found["ones"] == bits.sum()
     assert found["supply_current_ua"] == pytest.approx(50.0, rel=1e-3)
     assert found["min_gap_ns"] == pytest.approx(400.0, abs=1.0)
-    assert found["mu_model"] == pytest.approx(decode.decode(bits), abs=1e-12)
-    assert found["model_delta"] == pytest.approx(0.0, abs=1e-12)
+    assert found["mu_ideal"] == pytest.approx(decode.decode(bits), abs=1e-12)
+    assert found["ideal_delta"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_ideal_delta_sees_a_lost_bit(bits):
+    flipped = bits.copy()
+    flipped[3] = 1 - flipped[3]
+    weight = decode.weights(COUNTED)[3] / decode.weights(COUNTED).sum()
+    found = conversion_post.figures(synthetic(flipped), VDD, VDDD, cycles=COUNTED)
+    assert found["ideal_delta"] == pytest.approx(weight, rel=1e-9)
 
 
 def test_model_delta_sees_a_lost_bit(bits):
     flipped = bits.copy()
     flipped[3] = 1 - flipped[3]
     weight = decode.weights(COUNTED)[3] / decode.weights(COUNTED).sum()
-    found = conversion_post.figures(synthetic(flipped), VDD, VDDD, cycles=COUNTED)
+    found = conversion_post.model_figures(synthetic(flipped), VDDD, decode.decode(bits), cycles=COUNTED)
     assert found["model_delta"] == pytest.approx(weight, rel=1e-9)
+    assert found["mu_model"] == decode.decode(bits)
 
 
 def test_kicks_at_the_phase_ends_are_not_dc(bits):

@@ -175,12 +175,15 @@ def read_run(folder):
     return data, usage(log.read_text(errors="replace"))
 
 
-def model_ratio(vbe, dvbe, cycles=CYCLES):
-    """The model's ratio of a conversion of this many cycles at the run's own VBE and dVBE.
-
-    The run measures no other non-ideality, so the model's loop is the ideal one at reading.ALPHA.
-    """
+def ideal_ratio(vbe, dvbe, cycles=CYCLES):
+    """The ideal loop's ratio at reading.ALPHA on the run's own VBE and dVBE, a diagnostic."""
     return model.conversion(model.Parameters.ideal(vbe, dvbe), vbe, dvbe, cycles)
+
+
+def model_figures(data, vddd, mu_model, cycles=CYCLES):
+    """The transistors' decoded ratio of a run against the model's ratio of the same corner."""
+    mu_decoded = decode.decode(bits_and_windows(data, vddd, cycles)[0])
+    return {"mu_model": mu_model, "model_delta": abs(mu_decoded - mu_model)}
 
 
 def figures(data, vdd, vddd, cycles=CYCLES):
@@ -188,15 +191,15 @@ def figures(data, vdd, vddd, cycles=CYCLES):
     vbe, dvbe = references(data, vdd, bits, starts, ends)
     mu_reference = decode.mu_of(vbe, dvbe, reading.ALPHA)
     mu_decoded = decode.decode(bits)
-    mu_model = model_ratio(vbe, dvbe, cycles)
+    mu_ideal = ideal_ratio(vbe, dvbe, cycles)
     window = (data["time"] >= starts[0]) & (data["time"] <= ends[-1])
     current = -np.trapezoid(data["idd"][window], data["time"][window]) / (ends[-1] - starts[0])
     return {
         "mu_decoded": mu_decoded,
         "mu_reference": mu_reference,
         "mu_error": abs(mu_decoded - mu_reference),
-        "mu_model": mu_model,
-        "model_delta": abs(mu_decoded - mu_model),
+        "mu_ideal": mu_ideal,
+        "ideal_delta": abs(mu_decoded - mu_ideal),
         "temperature_c": reading.temperature(mu_decoded),
         "vbe_v": vbe,
         "dvbe_mv": dvbe * 1e3,
