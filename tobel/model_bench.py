@@ -1,5 +1,6 @@
 """The model bench: block runs of one mismatch sample at one corner, then the model's conversions, trim and noise."""
 
+import argparse
 import csv
 import math
 import os
@@ -22,7 +23,14 @@ def write_curve(path, curve):
             writer.writerow([f"{value:.6g}" for value in row])
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="The model bench of one sample at one corner, run by signoff.")
+    parser.add_argument("--nominal", action="store_true", help="refuse a run with a mismatch seed")
+    arguments = parser.parse_args(argv)
+    if arguments.nominal and os.environ.get("SIGNOFF_SEED"):
+        print("error: model bench: this bench runs the nominal sample only, and the run has a seed", file=sys.stderr)
+        return 2
+
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
