@@ -1,19 +1,30 @@
 Phase generator sequence, gap margins and time points
 .include ../circuits/phase_gen.spice
+.include ../circuits/comparator.spice
 
 vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
 
-* level-shifted clock and reset, comparator bit
-* Each source sits behind the output resistance of the inverter that drives it on chip.
-* BS moves 150 ns after a rising clock edge and RST_HV moves once inside a falling gap, where IRST must ignore it.
+* level-shifted clock
+* The source sits behind the output resistance of the level shifter that drives it on chip.
 vclk clk_s 0 pulse(0 {vdd} 10u 2n 2n 62.5u 125u)
 rclk clk_s clk 2k
-vrst rst_s 0 pwl(0 {vdd} 135.005u {vdd} 135.007u 0 322.6u 0 322.602u {vdd} 510.005u {vdd} 510.007u 0)
-rrst rst_s rst 2k
-vbs bs_s 0 pwl(0 0 10.15u 0 10.152u {vdd} 135.15u {vdd} 135.152u 0 385.15u 0 385.152u {vdd})
-rbs bs_s bs 2k
 
-xdut vdda 0 clk rst bs p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch swap swapb bsq bsqb irst irstb phase_gen
+* comparator input, an OTA2 stand-in
+* The difference moves 40 us after a rising clock edge, far from any strobe, and gives the bits
+* 1, 0, 0, 1, 1 at the rising edges from 10 us on. That covers SWAP rising after a 0, rising
+* again after a second 0, staying flat after a 1 that follows a 0, and BS passing through the
+* comparator's reset between two 0 bits.
+vdiff diff 0 pwl(0 20m 50u 20m 50.01u -20m 300u -20m 300.01u 20m)
+ep inp_s 0 vol='1.2 + v(diff)/2'
+en inn_s 0 vol='1.2 - v(diff)/2'
+rinp inp_s inp 20k
+rinn inn_s inn 20k
+xcinp inp 0 cap_cmim w=14u l=14u
+xcinn inn 0 cap_cmim w=14u l=14u
+
+xcomp vdda vddd 0 inp inn strobe bs bs_lv comparator
+xdut vdda vddd 0 clk bs p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch_lv swap swapb bsq bsqb phase_gen
 
 * phase lines: 10 to 20 switch gates and about 100 fF of wire each
 cp1 p1 0 200f  ; gate and wire load
@@ -25,21 +36,22 @@ cp2b p2b 0 200f  ; gate and wire load
 cp2e p2e 0 200f  ; gate and wire load
 cp2eb p2eb 0 200f  ; gate and wire load
 
-* comparator tail and reset devices, seven steering latches, crossbar gates
-cstrobe strobe 0 100f  ; gate and wire load
-clatch latch 0 80f  ; gate and wire load
+* route to the comparator, whose tail and reset gates load STROBE
+cstrobe strobe 0 30f  ; wire load
+cbs bs 0 10f  ; wire load
+
+* one logic input and its route
+clatch latch_lv 0 20f  ; gate and wire load
+
+* crossbar gates, bit select switches of both integrators
 cswap swap 0 70f  ; gate and wire load
 cswapb swapb 0 70f  ; gate and wire load
-
-* bit select and reset switches of both integrators
 cbsq bsq 0 70f  ; gate and wire load
 cbsqb bsqb 0 70f  ; gate and wire load
-cirst irst 0 60f  ; gate and wire load
-cirstb irstb 0 60f  ; gate and wire load
 
 .control
 set num_threads=1
-save vdda i(vdda) clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch swap swapb bsq bsqb irst irstb
+save vdda vddd i(vdda) i(vddd) clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch_lv swap swapb bsq bsqb xdut.middle
 tran 1n 575u 0 1u uic
 
 let vh = v(vdda)[0]/2
@@ -47,26 +59,31 @@ let npts = length(time)
 let nlast = npts - 1
 let tnext = time[1,nlast]
 
+* every line on the VDDA scale, LATCH_LV scaled up from VDDD
+foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe swap swapb bsq bsqb
+  let s_$sig = v($sig)
+end
+let s_latch_lv = v(latch_lv) * v(vdda)[0] / v(vddd)[0]
+let s_middle = v(xdut.middle)
+
 * crossing marks of every line, one entry a time step, with the crossing time interpolated
 let step = tnext - time[0,nlast-1]
-foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch swap swapb bsq bsqb irst irstb
-  let high = v($sig) gt vh
+foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch_lv swap swapb bsq bsqb middle
+  let line = s_$sig
+  let high = line gt vh
   let x_$sig = abs(high[1,nlast] - high[0,nlast-1])
-  let before = v($sig)[0,nlast-1]
-  let rise_by = v($sig)[1,nlast] - before + (1 - x_$sig) * 10 * vh
+  let before = line[0,nlast-1]
+  let rise_by = line[1,nlast] - before + (1 - x_$sig) * 10 * vh
   let t_$sig = time[0,nlast-1] + (vh - before) * step / rise_by
 end
 
 * gaps in order: rising 1, falling 1, and so on to falling 4
 compose gap_start values 135u 197.5u 260u 322.5u 385u 447.5u 510u 572.5u
 compose is_rise values 1 0 1 0 1 0 1 0
-compose want_latch values 2 0 2 0 2 0 2 0
 compose want_swap values 0 1 1 1 1 0 0 0
-compose want_bsq values 0 1 0 0 0 1 0 0
-compose want_irst values 1 0 0 0 1 0 1 0
+compose want_bsq values 1 0 2 0 1 0 0 0
 compose after_swap values 0 1 0 1 0 0 0 0
-compose after_bsq values 1 0 0 0 0 1 1 1
-compose after_irst values 0 0 0 0 1 1 0 0
+compose after_bsq values 0 0 0 0 1 1 1 1
 
 let errors = 0
 let missing = 0
@@ -75,8 +92,9 @@ let lead = vector(8)
 let slot1 = vector(8)
 let slot2 = vector(8)
 let pulse = vector(4)
+let latch_pulse = vector(4)
 let four = vector(4)
-let eight = vector(8)
+let six = vector(6)
 let g = 0
 while g lt 8
   let rise = is_rise[g]
@@ -84,16 +102,16 @@ while g lt 8
   let later = (time ge gap_start[g] + 2u) * (time lt gap_start[g] + 3u)
 
   * crossings of each line inside the gap, and its level after it
-  foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch swap swapb bsq bsqb irst irstb
+  foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe latch_lv swap swapb bsq bsqb middle
     let hits = x_$sig * win
     let n_$sig = floor(mean(hits) * length(hits) + 0.5)
     let first_$sig = vecmin(t_$sig * hits + (1 - hits))
     let last_$sig = vecmax(t_$sig * hits)
-    let level_$sig = mean((v($sig) gt vh) * later) / mean(later)
+    let level_$sig = mean((s_$sig gt vh) * later) / mean(later)
   end
 
   * sequence
-  foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe
+  foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb middle
     if n_$sig ne 1
       let errors = errors + 1
       let missing = 1
@@ -105,10 +123,13 @@ while g lt 8
   if abs(level_p1b + rise - 1) + abs(level_p1eb + rise - 1) + abs(level_p2b - rise) + abs(level_p2eb - rise) gt 0.04
     let errors = errors + 1
   end
-  if abs(level_strobe - rise) gt 0.01
+
+  * strobe and latch clock pulse in the rising gap only
+  if n_strobe ne 2 * rise or n_latch_lv ne 2 * rise
     let errors = errors + 1
+    let missing = 1
   end
-  if n_latch ne want_latch[g]
+  if level_strobe lt 0.99 or level_latch_lv gt 0.01
     let errors = errors + 1
   end
   if n_swap ne want_swap[g] or n_swapb ne want_swap[g]
@@ -117,20 +138,14 @@ while g lt 8
   if n_bsq ne want_bsq[g] or n_bsqb ne want_bsq[g]
     let errors = errors + 1
   end
-  if n_irst ne want_irst[g] or n_irstb ne want_irst[g]
-    let errors = errors + 1
-  end
   if abs(level_swap - after_swap[g]) + abs(level_swapb + after_swap[g] - 1) gt 0.02
     let errors = errors + 1
   end
   if abs(level_bsq - after_bsq[g]) + abs(level_bsqb + after_bsq[g] - 1) gt 0.02
     let errors = errors + 1
   end
-  if abs(level_irst - after_irst[g]) + abs(level_irstb + after_irst[g] - 1) gt 0.02
-    let errors = errors + 1
-  end
 
-  * after a 1 bit SWAP must not even start to rise
+  * after a 1 bit SWAP must not even start to rise, not even while BS passes through the reset
   if want_swap[g] eq 0 and after_swap[g] eq 0
     let swap_peak = vecmax(v(swap)[1,nlast] * win)
     if swap_peak gt vh/2
@@ -167,37 +182,34 @@ while g lt 8
   let lead_p2 = (first_p2 lt first_p2b) * first_p2 + (first_p2 ge first_p2b) * first_p2b - ((last_p2e gt last_p2eb) * last_p2e + (last_p2e le last_p2eb) * last_p2eb)
   let lead[g] = (lead_p1 lt lead_p2) * lead_p1 + (lead_p1 ge lead_p2) * lead_p2
 
-  * control edges: a line that stays put in this gap stands in with the strobe edge
-  foreach sig strobe latch swap swapb bsq bsqb irst irstb
+  * control edges: a line that stays put in this gap stands in with the first slot's edge
+  foreach sig strobe latch_lv swap swapb bsq bsqb
     let moved = n_$sig gt 0
-    let first_$sig = moved * first_$sig + (1 - moved) * first_strobe
-    let last_$sig = moved * last_$sig + (1 - moved) * last_strobe
+    let first_$sig = moved * first_$sig + (1 - moved) * first_middle
+    let last_$sig = moved * last_$sig + (1 - moved) * last_middle
   end
-  let eight[0] = first_strobe
-  let eight[1] = first_latch
-  let eight[2] = first_swap
-  let eight[3] = first_swapb
-  let eight[4] = first_bsq
-  let eight[5] = first_bsqb
-  let eight[6] = first_irst
-  let eight[7] = first_irstb
-  let control_first = vecmin(eight)
-  let eight[0] = last_strobe
-  let eight[1] = last_latch
-  let eight[2] = last_swap
-  let eight[3] = last_swapb
-  let eight[4] = last_bsq
-  let eight[5] = last_bsqb
-  let eight[6] = last_irst
-  let eight[7] = last_irstb
-  let control_last = vecmax(eight)
+  let six[0] = first_strobe
+  let six[1] = first_latch_lv
+  let six[2] = first_swap
+  let six[3] = first_swapb
+  let six[4] = first_bsq
+  let six[5] = first_bsqb
+  let control_first = vecmin(six)
+  let six[0] = last_strobe
+  let six[1] = last_latch_lv
+  let six[2] = last_swap
+  let six[3] = last_swapb
+  let six[4] = last_bsq
+  let six[5] = last_bsqb
+  let control_last = vecmax(six)
   let after_open = control_first - opened
   let before_close = closing - control_last
   let margin[g] = (after_open lt before_close) * after_open + (after_open ge before_close) * before_close
-  let slot1[g] = first_strobe - first_clk
-  let slot2[g] = closing - first_strobe
+  let slot1[g] = first_middle - first_clk
+  let slot2[g] = closing - first_middle
   if rise eq 1
-    let pulse[g/2] = last_latch - first_latch
+    let pulse[g/2] = last_strobe - first_strobe
+    let latch_pulse[g/2] = last_latch_lv - first_latch_lv
   end
   let g = g + 1
 end
@@ -226,9 +238,10 @@ let t_rise_ns = vecmin(rise_slots) * 1e9
 let t_fall_ns = vecmin(fall_slots) * 1e9
 let t2_rise_ns = vecmin(rise_slots2) * 1e9
 let t2_fall_ns = vecmin(fall_slots2) * 1e9
-let latch_ns = vecmin(pulse) * 1e9
-let latch_max_ns = vecmax(pulse) * 1e9
-if latch_ns lt 5 or latch_max_ns gt 30
+let strobe_ns = vecmin(pulse) * 1e9
+let strobe_max_ns = vecmax(pulse) * 1e9
+let latch_ns = vecmin(latch_pulse) * 1e9
+if strobe_ns lt 3 or strobe_max_ns gt 40
   let errors = errors + 1
 end
 
@@ -237,10 +250,13 @@ let cycle = (time ge 260u) * (time lt 385u)
 let points_per_cycle = floor(mean(cycle) * length(cycle) + 0.5)
 
 * supply current, trapezoids over three whole cycles
-let supply = i(vdda)
 let span = (tnext gt 135u) * (tnext le 510u)
+let supply = i(vdda)
 let charge = (supply[1,nlast] + supply[0,nlast-1]) / 2 * step * span
 let supply_ua = -mean(charge) * length(charge) / 375u * 1e6
+let supply = i(vddd)
+let charge = (supply[1,nlast] + supply[0,nlast-1]) / 2 * step * span
+let vddd_supply_ua = -mean(charge) * length(charge) / 375u * 1e6
 
 echo "min_gap_ns = $&min_gap_ns"
 echo "early_lead_ns = $&early_lead_ns"
@@ -248,10 +264,12 @@ echo "t_rise_ns = $&t_rise_ns"
 echo "t_fall_ns = $&t_fall_ns"
 echo "t2_rise_ns = $&t2_rise_ns"
 echo "t2_fall_ns = $&t2_fall_ns"
+echo "strobe_ns = $&strobe_ns"
+echo "strobe_max_ns = $&strobe_max_ns"
 echo "latch_ns = $&latch_ns"
-echo "latch_max_ns = $&latch_max_ns"
 echo "sequence_errors = $&errors"
 echo "supply_ua = $&supply_ua"
+echo "vddd_supply_ua = $&vddd_supply_ua"
 echo "points_per_cycle = $&points_per_cycle"
 .endc
 .end
