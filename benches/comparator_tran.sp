@@ -5,8 +5,8 @@ StrongARM comparator, decisions at +/-1 mV and kickback
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* strobe at 8 kHz, low for a 10 ns reset once a cycle as the phase generator makes it
-vstb stb 0 pulse({vdd} 0 20u 2n 2n 10n 125u)
+* strobe at 8 kHz, a 6 ns pulse as the phase generator makes it
+vstb stb 0 pulse(0 {vdd} 20u 1n 1n 6n 125u)
 rstb stb strobe 500
 cstrobe strobe 0 30f  ; route from the phase generator, as in the macro
 
@@ -105,25 +105,21 @@ while k lt 8
   let k = k + 1
 end
 
-* decision time on the 1 mV strobes after which an output moves
-* BS is high and BS_LV low during the reset, so a 0 shows on BS and a 1 on BS_LV, each counted
-* from its own strobe.
+* decision time on the 1 mV strobes where BS changes
+* Each edge is counted from its own strobe, because the SR latch starts from an arbitrary state.
 let m_d1 = 1e30
 let m_d2 = 1e30
 let m_d3 = 1e30
-let m_d4 = 1e30
 meas tran m_d1 trig v(strobe) val=$&vhalf rise=2 targ v(bs) val=$&vhalf fall=1 td=145u
-meas tran m_d2 trig v(strobe) val=$&vhalf rise=4 targ v(bs) val=$&vhalf fall=1 td=395u
-meas tran m_d3 trig v(strobe) val=$&vhalf rise=5 targ v(bs_lv) val=$&lvhalf rise=1 td=520u
-meas tran m_d4 trig v(strobe) val=$&vhalf rise=7 targ v(bs_lv) val=$&lvhalf rise=1 td=770u
-if m_d1 eq 1e30 or m_d2 eq 1e30 or m_d3 eq 1e30 or m_d4 eq 1e30
+meas tran m_d2 trig v(strobe) val=$&vhalf rise=5 targ v(bs) val=$&vhalf rise=1 td=520u
+meas tran m_d3 trig v(strobe) val=$&vhalf rise=8 targ v(bs) val=$&vhalf fall=1 td=895u
+if m_d1 eq 1e30 or m_d2 eq 1e30 or m_d3 eq 1e30
   set failed = 1
 end
-let delays = vector(4)
+let delays = vector(3)
 let delays[0] = m_d1
 let delays[1] = m_d2
 let delays[2] = m_d3
-let delays[3] = m_d4
 let decision_ns = vecmax(delays)*1e9
 
 * kickback: input disturbance beyond the source, differential and common mode

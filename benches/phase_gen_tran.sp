@@ -13,8 +13,7 @@ rclk clk_s clk 2k
 * comparator input, an OTA2 stand-in
 * The difference moves 40 us after a rising clock edge, far from any strobe, and gives the bits
 * 1, 0, 0, 1, 1 at the rising edges from 10 us on. That covers SWAP rising after a 0, rising
-* again after a second 0, staying flat after a 1 that follows a 0, and BS passing through the
-* comparator's reset between two 0 bits.
+* again after a second 0, and staying flat after a 1 that follows a 0.
 vdiff diff 0 pwl(0 20m 50u 20m 50.01u -20m 300u -20m 300.01u 20m)
 ep inp_s 0 vol='1.2 + v(diff)/2'
 en inn_s 0 vol='1.2 - v(diff)/2'
@@ -81,7 +80,7 @@ end
 compose gap_start values 135u 197.5u 260u 322.5u 385u 447.5u 510u 572.5u
 compose is_rise values 1 0 1 0 1 0 1 0
 compose want_swap values 0 1 1 1 1 0 0 0
-compose want_bsq values 1 0 2 0 1 0 0 0
+compose want_bsq values 1 0 0 0 1 0 0 0
 compose after_swap values 0 1 0 1 0 0 0 0
 compose after_bsq values 0 0 0 0 1 1 1 1
 
@@ -89,10 +88,9 @@ let errors = 0
 let missing = 0
 let margin = vector(8)
 let lead = vector(8)
+let pulse = vector(4)
 let slot1 = vector(8)
 let slot2 = vector(8)
-let pulse = vector(4)
-let latch_pulse = vector(4)
 let four = vector(4)
 let six = vector(6)
 let g = 0
@@ -111,7 +109,7 @@ while g lt 8
   end
 
   * sequence
-  foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb middle
+  foreach sig clk p1 p1b p1e p1eb p2 p2b p2e p2eb latch_lv middle
     if n_$sig ne 1
       let errors = errors + 1
       let missing = 1
@@ -124,12 +122,16 @@ while g lt 8
     let errors = errors + 1
   end
 
-  * strobe and latch clock pulse in the rising gap only
-  if n_strobe ne 2 * rise or n_latch_lv ne 2 * rise
+  if abs(level_latch_lv - rise) gt 0.01
+    let errors = errors + 1
+  end
+
+  * strobe pulse in the rising gap only
+  if n_strobe ne 2 * rise
     let errors = errors + 1
     let missing = 1
   end
-  if level_strobe lt 0.99 or level_latch_lv gt 0.01
+  if level_strobe gt 0.01
     let errors = errors + 1
   end
   if n_swap ne want_swap[g] or n_swapb ne want_swap[g]
@@ -145,7 +147,7 @@ while g lt 8
     let errors = errors + 1
   end
 
-  * after a 1 bit SWAP must not even start to rise, not even while BS passes through the reset
+  * after a 1 bit SWAP must not even start to rise
   if want_swap[g] eq 0 and after_swap[g] eq 0
     let swap_peak = vecmax(v(swap)[1,nlast] * win)
     if swap_peak gt vh/2
@@ -183,7 +185,7 @@ while g lt 8
   let lead[g] = (lead_p1 lt lead_p2) * lead_p1 + (lead_p1 ge lead_p2) * lead_p2
 
   * control edges: a line that stays put in this gap stands in with the first slot's edge
-  foreach sig strobe latch_lv swap swapb bsq bsqb
+  foreach sig strobe swap swapb bsq bsqb
     let moved = n_$sig gt 0
     let first_$sig = moved * first_$sig + (1 - moved) * first_middle
     let last_$sig = moved * last_$sig + (1 - moved) * last_middle
@@ -209,7 +211,6 @@ while g lt 8
   let slot2[g] = closing - first_middle
   if rise eq 1
     let pulse[g/2] = last_strobe - first_strobe
-    let latch_pulse[g/2] = last_latch_lv - first_latch_lv
   end
   let g = g + 1
 end
@@ -240,8 +241,7 @@ let t2_rise_ns = vecmin(rise_slots2) * 1e9
 let t2_fall_ns = vecmin(fall_slots2) * 1e9
 let strobe_ns = vecmin(pulse) * 1e9
 let strobe_max_ns = vecmax(pulse) * 1e9
-let latch_ns = vecmin(latch_pulse) * 1e9
-if strobe_ns lt 3 or strobe_max_ns gt 40
+if strobe_ns lt 2 or strobe_max_ns gt 30
   let errors = errors + 1
 end
 
@@ -266,7 +266,6 @@ echo "t2_rise_ns = $&t2_rise_ns"
 echo "t2_fall_ns = $&t2_fall_ns"
 echo "strobe_ns = $&strobe_ns"
 echo "strobe_max_ns = $&strobe_max_ns"
-echo "latch_ns = $&latch_ns"
 echo "sequence_errors = $&errors"
 echo "supply_ua = $&supply_ua"
 echo "vddd_supply_ua = $&vddd_supply_ua"

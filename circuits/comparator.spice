@@ -1,9 +1,7 @@
-* StrongARM comparator with 3.3 V and 1.2 V outputs
+* StrongARM comparator with SR latch and 1.2 V output
 .subckt comparator VDDA VDDD VSSA INP INN STROBE BS BS_LV
 
 * StrongARM latch, NMOS input for a common mode near VCM
-* STROBE is low only for a short reset in the rising gap. The latch then holds its decision with
-* the tail on until the next reset, so no SR latch follows it.
 xm0 tail STROBE VSSA VSSA sg13_hv_nmos w=4u l=0.45u ng=1 m=1
 xm1 x1 INP tail VSSA sg13_hv_nmos w=4u l=0.5u ng=1 m=1
 xm2 x2 INN tail VSSA sg13_hv_nmos w=4u l=0.5u ng=1 m=1
@@ -18,15 +16,28 @@ xm8 op STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xm9 x1 STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xm10 x2 STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 
-* outputs, one equal inverter on each side of the latch
-* BS is high during the reset, so SWAP stays low whatever the reset does to it, and BS_LV is low.
-* Both move only inside the rising gap, and the logic reads BS_LV at the falling clock edge.
-xml1 BS_LV on VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; wide because VSG is only VDDD
-xml2 BS_LV on VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-xmbbp bsb op VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; the same gate as BS_LV's, to balance the latch
-xmbbn bsb op VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
-xmbsp BS bsb VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1  ; two gates in the phase generator and 10 fF
-xmbsn BS bsb VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+* equal inverter loads on both outputs
+* They keep the SR latch's state off the StrongARM nodes: wired straight to a NAND latch, the
+* held bit loaded one side more than the other and the next decision needed several mV more.
+xmin1 set on VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xmin2 set on VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmip1 reset op VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xmip2 reset op VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+
+* NOR SR latch, holds the bit while the StrongARM sits in reset
+* BS changes only on a decision, in the rising gap, and holds through phi2.
+xmq1 q1 reset VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1  ; two in series, BS carries two gates and 10 fF
+xmq2 BS qb q1 VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
+xmq3 BS reset VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmq4 BS qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmqb1 qb1 set VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
+xmqb2 qb BS qb1 VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
+xmqb3 qb set VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmqb4 qb BS VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+
+* 1.2 V output, the 3.3 V input only turns the PMOS harder off
+xml1 BS_LV qb VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; wide because VSG is only VDDD
+xml2 BS_LV qb VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * wiring
 cwtail tail VSSA 2f  ; wire estimate
@@ -34,7 +45,11 @@ cwx1 x1 VSSA 2f  ; wire estimate
 cwx2 x2 VSSA 2f  ; wire estimate
 cwon on VSSA 3f  ; wire estimate
 cwop op VSSA 3f  ; wire estimate
-cwbsb bsb VSSA 2f  ; wire estimate
+cwset set VSSA 3f  ; wire estimate
+cwreset reset VSSA 3f  ; wire estimate
+cwq1 q1 VSSA 1f  ; wire estimate
+cwqb1 qb1 VSSA 1f  ; wire estimate
+cwqb qb VSSA 3f  ; wire estimate
 cwbs BS VSSA 5f  ; wire estimate
 cwbslv BS_LV VSSA 20f  ; wire estimate
 .ends comparator

@@ -9,7 +9,7 @@ xmr1p ramp1 CLK_HV VDDA VDDA sg13_hv_pmos w=1.05u l=10u ng=1 m=1  ; wider than t
 xmr1n ramp1 CLK_HV VSSA VSSA sg13_hv_nmos w=0.3u l=10u ng=1 m=1  ; narrowest, longest device for the slowest ramp
 xc1 ramp1 VSSA cap_cmim w=24u l=24u
 cwramp1 ramp1 VSSA 3f  ; wire estimate
-xmrd1p middle ramp1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1  ; drives the second ramp's gates, about 60 fF
+xmrd1p middle ramp1 VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1  ; the second ramp's gates, about 60 fF
 xmrd1n middle ramp1 VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 cwmiddle middle VSSA 10f  ; wire estimate
 
@@ -48,24 +48,26 @@ xmp2n P2 P2EB VSSA VSSA sg13_hv_nmos w=0.35u l=0.45u ng=1 m=1
 xmp2bp P2B P2 VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 xmp2bn P2B P2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
-* strobe, low for a short reset pulse in the rising gap only
-* The comparator holds its decision with its tail on for the rest of the cycle, so the bit is
-* stable through phi2 without a copy. The pulse ends when the weak inverter has pulled
-* pulse_end down, about a twentieth of a slot because its NMOS and cap match the ramp's in kind.
-xmpep pulse_end middle VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 m=1  ; only has to recover within phi1
-xmpen pulse_end middle VSSA VSSA sg13_hv_nmos w=0.3u l=10u ng=1 m=1  ; same device as the ramp, so the pulse tracks the slot
-xcpe pulse_end VSSA cap_cmim w=3u l=3u
+* strobe, a short pulse at the start of the first slot's rise
+* The comparator's StrongARM then sits in reset for the rest of the cycle and its SR latch holds
+* the bit. A StrongARM held with its tail on through phi1 flipped on its own in simulation
+* whenever a time step was retried near a slot edge.
+xmmbp middle_b middle VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xmmbn middle_b middle VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+cwmiddle_b middle_b VSSA 3f  ; wire estimate
+xmpep pulse_end middle_b VDDA VDDA sg13_hv_pmos w=0.3u l=10u ng=1 m=1  ; slow rise sets the pulse width
+xmpen pulse_end middle_b VSSA VSSA sg13_hv_nmos w=0.3u l=2u ng=1 m=1  ; only has to recover within phi1
 cwpulse_end pulse_end VSSA 2f  ; wire estimate
-xmstbpa STROBE middle VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
-xmstbpb STROBE pulse_end VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1
-xmstbna STROBE middle stbs VSSA sg13_hv_nmos w=2u l=0.45u ng=1 m=1  ; two in series for the tail and reset gates, about 80 fF
-xmstbnb stbs pulse_end VSSA VSSA sg13_hv_nmos w=2u l=0.45u ng=1 m=1
+xmstbpa stbs middle_b VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1  ; two in series for the tail and reset gates, about 50 fF
+xmstbpb STROBE pulse_end stbs VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
+xmstbna STROBE middle_b VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmstbnb STROBE pulse_end VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 cwstbs stbs VSSA 1f  ; wire estimate
 
-* latch clock for the logic, the strobe pulse brought down to VDDD
-* The logic registers the pointer and int_rst on its rising edge, at the start of the pulse.
-xmlatp LATCH_LV STROBE VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; wide because VSG is only VDDD
-xmlatn LATCH_LV STROBE VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+* latch clock for the logic, the first slot brought down to VDDD
+* The logic registers the pointer and int_rst on its rising edge, with the strobe pulse.
+xmlatp LATCH_LV middle_b VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; wide because VSG is only VDDD
+xmlatn LATCH_LV middle_b VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * bit lines for the integrators, buffered from the comparator
 xmbsqbp BSQB BS VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1  ; 70 fF of switch gates and wire
@@ -74,11 +76,11 @@ xmbsqp BSQ BSQB VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xmbsqn BSQ BSQB VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * swap, NOT bit while the first slot is low
-* SWAP falls as the first slot rises in the rising gap, before the strobe pulse can disturb BS,
-* and rises at the first slot's fall in the falling gap if the held bit is 0.
-xmswppa swps BS VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1  ; two in series for 70 fF
+* SWAP falls as the first slot rises, before the strobe pulse starts, and rises with its fall if
+* the bit is 0.
+xmswppa swps BSQ VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1  ; two in series for 70 fF
 xmswppb SWAP middle swps VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
-xmswpna SWAP BS VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmswpna SWAP BSQ VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 xmswpnb SWAP middle VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 cwswps swps VSSA 1f  ; wire estimate
 xmswpbp SWAPB SWAP VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u ng=1 m=1

@@ -1,91 +1,90 @@
 # Phase generator
 
-The phase generator makes every 3.3 V control line of the modulator from the level-shifted clock CLK_HV. Each clock edge opens a non-overlap gap with three clusters of edges, at t, t + T and t + 2T, where T is one delay slot. Nothing else switches in a cycle, so the block adds six switching events a cycle to the whole circuit.
+The phase generator makes every 3.3 V control line of the modulator from the level-shifted clock CLK_HV, and the 1.2 V clock LATCH_LV on which the logic registers the pointer and int_rst. Each clock edge opens a non-overlap gap with three clusters of edges, at t, t + T and t + 2T, where T is one delay slot. Nothing else switches in a cycle.
 
 | time | rising gap (CLK_HV rises) | falling gap (CLK_HV falls) |
 |---|---|---|
 | t | P2E and P2EB open, then P2 and P2B | P1EB and P1E open, then P1B and P1 |
-| t + T | STROBE rises, LATCH pulses and IRST takes RST_HV, SWAP falls if it was high | STROBE falls, BSQ takes BS, SWAP rises if the new bit is 0 |
+| t + T | SWAP falls if it was high, STROBE pulses, LATCH_LV rises, the new bit reaches BS, BSQ and BS_LV | LATCH_LV falls, SWAP rises if the bit is 0 |
 | t + 2T | P1EB and P1E close, then P1B and P1 | P2E and P2EB close, then P2 and P2B |
 
-The early pair of each phase always moves ahead of its late pair, at opening and at closing.
+The early pair of each phase always moves ahead of its late pair, at opening and at closing. The pointer and IRST lines, which the level shifters drive from the logic, follow LATCH_LV by 2 to 5 ns and so fall into the t + T cluster of the rising gap.
 
 ## Delay slots
 
-A slot is a long-channel inverter (PMOS 1.05/10 um, NMOS 0.3/10 um) that charges or discharges a 24 x 24 um cap_cmim (about 0.86 pF) at roughly 10 mV/ns, read by a plain 1/0.5 um inverter. Each edge of a slot depends on a single device, so T follows the MOS corner rather than a resistor, and the ramp node is quiet and cheap to simulate. The PMOS is wider than the NMOS so that both edges take about the same time at tt.
+A slot is a long-channel inverter (PMOS 1.05/10 um, NMOS 0.3/10 um) that charges or discharges a 24 x 24 um cap_cmim (about 0.86 pF) at roughly 10 mV/ns, read by a plain inverter. The first slot is driven by CLK_HV itself and its reader gives `middle`, the clock delayed by T. The second slot is driven by `middle` and its reader gives `late`, the clock delayed by 2T.
 
-The first slot takes the buffered clock and gives `slot1b`, which drives STROBE. The second slot is driven from the first through a weak inverter (0.3/2 um PMOS, 0.3/10 um NMOS), whose output `slot1late` trails `slot1b` by 10 to 17 ns on its rise and 14 to 24 ns on its fall. The rise sets the LATCH width, the fall closes the bit copy, and the gates of the second slot are the inverter's whole load. The second slot's reader gives `slot2`, the clock delayed by 2T.
-
-The rising gap times its first slot with the PMOS and its second with the NMOS, and the falling gap the other way round, so each gap has one slot of each kind and the crossed corners shift the two slots in opposite directions.
+Both slots of the rising gap are timed by the NMOS and both of the falling gap by the PMOS. A skewed corner therefore shortens or lengthens a gap as a whole, and the middle of the gap stays in the middle. The PMOS is wider than the NMOS so that both gaps are about equal at tt.
 
 ## Phase lines
 
-P1EB is NAND(CLK_HV, slot2) and P2E is NOR(CLK_HV, slot2), so each phase opens straight from the clock and closes from the second slot. Each phase then runs as a chain of line drivers, P1EB, P1E, P1B, P1 and P2E, P2EB, P2, P2B, where each line drives the next one's driver. The line drivers are 2/1 um inverters for the 150 to 250 fF of a phase line. The first late driver of each chain is a third of that size, which holds the late pair about 2 ns behind the early pair at the fast corners and 2.7 ns at ss_cold.
+P1EB is NAND(CLK_HV, late) and P2E is NOR(CLK_HV, late), so each phase opens straight from the clock and closes from the second slot. Each phase then runs as a chain of line drivers, P1EB, P1E, P1B, P1 and P2E, P2EB, P2, P2B, where each line drives the next one's driver. The line drivers are 2/1 um inverters for the 150 to 250 fF of a phase line. The first late driver of each chain is a third of that size, which holds the late pair about 2 ns behind the early pair.
 
-## LATCH, IRST, BSQ and SWAP
+## Strobe, latch clock and bit
 
-LATCH is NOR(slot1b, slot1late), a pulse at the start of the rising slot that never fires in the falling gap. It drives the seven steering latches and the pass device of the reset latch. IRST is the storage node of that latch and a weak keeper holds it between pulses. The integrator reset therefore changes only in the rising gap, whatever RST_HV does elsewhere in the cycle.
+STROBE is a short pulse, NOR(middle_b, pulse_end), that starts when `middle` rises and ends when a weak inverter (PMOS 0.3/10 um) has pulled `pulse_end` up, about 6 ns later. It never fires in the falling gap, because there `middle_b` rises first. The comparator decides on the pulse and its SR latch holds BS for the rest of the cycle while the StrongARM sits in reset. BS therefore changes only in the rising gap, after P2 has opened, and stays put through the whole of the next phi2, so no bit copy is needed. BSQB and BSQ are two inverters on BS.
 
-The bit copy is transparent while both `slot1b` and `slot1late` are high, which happens only at the start of the falling slot, for 14 to 24 ns between their half-supply crossings. Two series NMOS pass BS onto a small storage node, which drives BSQB and then BSQ. The NMOS pass lifts that node only to VDDA minus a threshold, so the first inverter has a low threshold (0.5 um PMOS, 1.5 um NMOS) and the keeper is long. A 1 is written 4 to 7 ns after the window opens, at least 10 ns before it closes. The window is closed long before the comparator strobes again, so a new bit never races it.
+The StrongARM is kept in reset between pulses on purpose. Held with its tail on through phi1 (STROBE high from the rising to the falling gap), it flipped on its own in simulation, at ss_cold and at tt, at a time step that ngspice retried next to the first slot's edge.
 
-SWAP is NOR(bit store, slot1late) and SWAPB its complement. SWAP can only rise after the window has closed on the new bit, so a 1 bit never lets it start to rise, and it falls with the end of the LATCH pulse in the rising gap.
+LATCH_LV is `middle_b` brought down to VDDD by an inverter on VDDD (hv devices, PMOS 2 um because its VSG is only VDDD). It rises with the strobe pulse in the rising gap and falls in the falling gap, where the logic ignores it.
+
+SWAP is NOR(BSQ, middle) and SWAPB its complement. SWAP falls as `middle` rises, before the strobe pulse starts, so a new decision on BS can never lift it. It rises at the fall of `middle` if the bit is 0.
 
 ## Devices and loads
 
-The block has 57 MOS and two cap_cmim, against 120 MOS, six rppd and six cap_cmim before. Every internal node carries a wire estimate of 1 to 10 fF. The output loads assumed for sizing are those of the testbench below.
+The block has 48 MOS and two cap_cmim, against 57 MOS before and 120 MOS in the first design. The comparator has 25 MOS (29 before). Every internal node carries a wire estimate of 1 to 10 fF. The output loads assumed for sizing are those of the testbench below.
 
 | output | load | driver (PMOS/NMOS) |
 |---|---|---|
 | P1, P1B, P1E, P1EB, P2, P2B, P2E, P2EB | 200 fF each | 2/1 um, NAND 2/2 um, NOR 4/1 um |
-| STROBE | 100 fF | 2/1 um |
-| LATCH | 80 fF | NOR 3/1 um |
+| STROBE | comparator tail and reset gates, 30 fF | NOR 3/1 um |
+| LATCH_LV | 20 fF (one logic input and its wire) | 2/0.5 um on VDDD |
 | SWAP, SWAPB | 70 fF each | NOR 3/1 um, 1.5/0.7 um |
-| BSQ, BSQB | 70 fF each | 1/0.5 um, 0.5/1.5 um |
-| IRST, IRSTB | 60 fF each | pass 1/0.45 um with keeper, 1/0.5 um |
+| BSQ, BSQB | 70 fF each | 1/0.5 um |
 
 ## Integration notes
 
-All outputs are active high as named. P1/P1E and P2/P2E are high while their switches conduct, and the B lines are their complements. SWAP = 1 crosses the front end's buses, and BSQ is the bit of the current cycle from the start of its phi2.
+All 3.3 V outputs are active high as named. P1/P1E and P2/P2E are high while their switches conduct, and the B lines are their complements. SWAP = 1 crosses the front end's buses, and BSQ is the bit of the current cycle from the strobe in the rising gap until the next strobe, which covers all of phi2.
 
-Complements trail their lines by one driver delay: SWAPB lags SWAP by about 0.9 ns, BSQ lags BSQB by about 1 ns, and IRSTB follows IRST by about 1.4 ns. SWAP rises in about 5 ns (10 to 90 %) because it follows the slow `slot1late` ramp, while SWAPB falls in about 1 ns.
+BS_LV is valid from about 3 ns after the strobe pulse until the next rising gap, so the logic can register it at the falling clock edge.
 
-IRST rises in two steps when it is written high. The pass device lifts it to about 2 V and the keeper takes it to VDDA within about 8 ns, still far inside the gap.
-
-No start-up condition is needed. From an all-zero start the phases take the clock's state within a few hundred nanoseconds. IRST starts low and follows RST_HV from the first LATCH pulse, while BSQ starts low and SWAP high until the first falling and rising gaps.
+No start-up condition is needed. From an all-zero start the phases take the clock's state within a few hundred nanoseconds, and the first strobe sets the comparator's SR latch.
 
 ## Results
 
-phase_gen_tran runs 4.5 clock cycles of 125 us and checks four rising and four falling gaps. The tt, ss_cold and ff_hot rows come from signoff sim. The other rows come from copies of the same deck run with plain ngspice, with the MOS section, supply and temperature changed (res and cap typ for sf and fs, wcs for ss and bcs for ff). Every figure is from the schematic.
+phase_gen_tran runs 4.5 clock cycles of 125 us with the comparator on STROBE and checks four rising and four falling gaps. The tt, ss_cold and ff_hot rows come from `signoff sim signoff/tobel_therm.toml`, the others from `signoff sim benches/crossed_corners.toml`. Every figure is from the schematic.
 
-| corner | min_gap_ns | t_rise_ns | t_fall_ns | t2_rise_ns | t2_fall_ns | latch_ns | early_lead_ns | supply_ua | points_per_cycle |
+| corner | min_gap_ns | t_rise_ns | t_fall_ns | t2_rise_ns | t2_fall_ns | strobe_ns | early_lead_ns | sequence_errors | points_per_cycle |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 155.3 | 162.1 | 164.3 | 178.1 | 185.9 | 12.6 | 2.21 | 0.30 | 795 |
-| ss_cold | 192.7 | 200.8 | 202.5 | 217.2 | 226.0 | 13.4 | 2.70 | 0.22 | 810 |
-| ff_hot | 127.7 | 136.8 | 136.2 | 149.9 | 159.5 | 12.5 | 1.90 | 0.39 | 777 |
-| sf, 3.6 V, 0 C | 130.4 | 136.6 | 138.4 | 149.1 | 156.6 | 10.5 | 1.99 | 0.35 | 802 |
-| sf, 3.0 V, 60 C | 191.8 | 199.7 | 207.7 | 225.1 | 230.1 | 16.2 | 2.62 | 0.26 | 790 |
-| fs, 3.6 V, 0 C | 125.3 | 135.8 | 132.6 | 144.0 | 154.8 | 10.0 | 1.91 | 0.35 | 798 |
-| fs, 3.0 V, 60 C | 190.1 | 201.2 | 199.6 | 218.0 | 229.7 | 15.9 | 2.42 | 0.26 | 787 |
-| ss, 3.6 V, 60 C | 181.8 | 189.7 | 201.9 | 216.4 | 216.8 | 13.8 | 2.61 | 0.36 | 798 |
-| ff, 3.0 V, 0 C | 128.6 | 141.3 | 135.6 | 149.1 | 162.6 | 11.8 | 1.93 | 0.25 | 786 |
+| tt | 155.0 | 165.1 | 161.0 | 172.7 | 171.3 | 6.24 | 2.21 | 0 | 790 |
+| ss_cold | 192.2 | 203.6 | 199.6 | 210.2 | 209.5 | 6.46 | 2.70 | 0 | 801 |
+| ff_hot | 130.7 | 136.8 | 135.8 | 144.7 | 146.4 | 6.43 | 1.90 | 0 | 773 |
+| sf_hv_cold | 130.7 | 139.0 | 135.8 | 145.8 | 143.5 | 5.34 | 1.99 | 0 | 794 |
+| fs_lv_hot | 192.4 | 200.7 | 199.5 | 209.3 | 213.3 | 7.70 | 2.42 | 0 | 777 |
+| ss_hv_hot | 181.4 | 202.7 | 188.4 | 213.4 | 200.8 | 6.80 | 2.61 | 0 | 797 |
+| ff_lv_cold | 131.0 | 136.4 | 140.2 | 142.0 | 149.1 | 5.91 | 1.93 | 0 | 777 |
+| ss_cold_bcs | 131.8 | 169.2 | 165.6 | 173.9 | 173.6 | 6.40 | 2.70 | 20 | 839 |
+| ff_hot_wcs | 158.5 | 164.4 | 163.6 | 174.7 | 176.8 | 6.57 | 1.90 | 0 | 777 |
 
-sequence_errors is 0 at every corner. Twenty mismatch samples each at ss_cold and ff_hot also gave no sequence error and moved T by less than 1.6 ns (one sigma), with min_gap_ns from 191.3 to 193.9 and from 126.1 to 129.1.
-
-The first design, a tapped rppd and cap_cmim line read by 5 um long inverters, took 1,405, 1,411 and 1,398 time points a cycle at tt, ss_cold and ff_hot in this testbench, against 795, 810 and 777 now.
+At ss_cold_bcs the comparator's SR latch flips in the falling gap at a time step that ngspice retries about 25 ns before the first slot's reader switches (after accepted steps of 13 to 24 ns), with STROBE low and every input of the latch steady. The same deck with a 10 ns tmax gives 0 sequence errors and a min_gap_ns of 158.2, so the flip is numerical. It stays listed as a failure, because the conversion steps just as far there.
 
 ## Testbench
 
-phase_gen_tran drives CLK_HV, RST_HV and BS through 2 kOhm with 2 ns edges and loads the outputs with the capacitances in the table above. It starts from all nodes at zero (`uic`), like the conversion bench, and uses a tmax of 1 us. BS changes 150 ns after a rising clock edge, so at the fast corners it moves after STROBE and at the slow ones before it, and in both cases BSQ must wait for the falling gap. The bit sequence 1, 0, 0, 1, 1 covers SWAP rising after a 0, rising again after a second 0, and staying flat after a 1 that follows a 0. RST_HV also changes once inside a falling gap, where IRST must ignore it.
+phase_gen_tran drives CLK_HV through 2 kOhm with 2 ns edges and feeds the comparator from an OTA2 stand-in (20 kOhm and a 14 x 14 um cap_cmim a side). The input difference of ±20 mV moves 40 us after a rising edge and gives the bits 1, 0, 0, 1, 1, which cover SWAP rising after a 0, rising again after a second 0, and staying flat after a 1 that follows a 0. The outputs carry the loads in the table above. The run starts from all nodes at zero (`uic`), like the conversion bench, and uses a tmax of 1 us.
 
-For every gap the deck counts the crossings of each line at half the supply, with crossing times interpolated between time points, and checks the levels a few microseconds later. sequence_errors counts every wrong count or level, a SWAP that rises above a quarter of the supply after a 1 bit, an early pair that does not lead its late pair, and a LATCH pulse outside 5 to 30 ns.
+For every gap the deck counts the crossings of each line at half its supply, with crossing times interpolated between time points, and checks the levels a few microseconds later. sequence_errors counts every wrong count or level, a SWAP that rises above a quarter of the supply after a 1 bit, an early pair that does not lead its late pair, and a strobe pulse outside 2 to 30 ns.
 
 | figure | meaning |
 |---|---|
-| min_gap_ns | smallest margin of any control edge (STROBE, LATCH, SWAP, SWAPB, BSQ, BSQB, IRST, IRSTB) to the last opening of the ending phase and the first closing of the next |
-| t_rise_ns, t_fall_ns | first slot, from the clock edge to STROBE, in the rising and falling gaps |
-| t2_rise_ns, t2_fall_ns | second slot, from STROBE to the first closing phase line |
-| latch_ns, latch_max_ns | shortest and longest LATCH pulse |
+| min_gap_ns | smallest margin of any control edge (STROBE, LATCH_LV, SWAP, SWAPB, BSQ, BSQB) to the last opening of the ending phase and the first closing of the next |
+| t_rise_ns, t_fall_ns | first slot, from the clock edge to `middle`, in the rising and falling gaps |
+| t2_rise_ns, t2_fall_ns | second slot, from `middle` to the first closing phase line |
+| strobe_ns, strobe_max_ns | shortest and longest strobe pulse |
 | early_lead_ns | smallest lead of an early phase pair over its late pair |
 | sequence_errors | 0 when every line moves as in the table at the top |
-| supply_ua | mean VDDA current over three cycles |
+| supply_ua, vddd_supply_ua | mean VDDA and VDDD current over three cycles, comparator included |
 | points_per_cycle | accepted time points in one steady cycle |
+
+## Cost in the modulator
+
+benches/control_tran.sp holds both integrators, the comparator and the phase generator driven through a clock level shifter, with a front-end stand-in whose VL and VR swap with SWAP. It runs at the conversion's settings (reltol 2e-4, gear, trtol 1, tmax 5 us, KLU) and prints the accepted time points a cycle over five cycles. The integrators alone, under ideal phases at the same settings, take about 495 points a cycle (integrator_tran).
