@@ -17,30 +17,27 @@ xm9 x1 STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xm10 x2 STROBE VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 
 * equal inverter loads on both outputs
-xmin1 set on VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
-xmin2 set on VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmip1 reset op VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
-xmip2 reset op VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* They keep the SR latch's state off the StrongARM nodes: wired straight to a NAND latch, the
+* held bit loaded one side more than the other and the next decision needed several mV more.
+xmin1 set on VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xmin2 set on VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmip1 reset op VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xmip2 reset op VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
-* NOR SR latch, holds the bit while both inputs are low
-xmq1 q1 reset VDDA VDDA sg13_hv_pmos w=4u l=0.4u ng=1 m=1
-xmq2 q qb q1 VDDA sg13_hv_pmos w=4u l=0.4u ng=1 m=1
-xmq3 q reset VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmq4 q qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmqb1 qb1 set VDDA VDDA sg13_hv_pmos w=4u l=0.4u ng=1 m=1
-xmqb2 qb q qb1 VDDA sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+* NOR SR latch, holds the bit while the StrongARM sits in reset
+* BS changes only on a decision, in the rising gap, and holds through phi2.
+xmq1 q1 reset VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1  ; two in series, BS carries two gates and 10 fF
+xmq2 BS qb q1 VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
+xmq3 BS reset VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmq4 BS qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmqb1 qb1 set VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
+xmqb2 qb BS qb1 VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
 xmqb3 qb set VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmqb4 qb q VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-
-* output buffers
-xmo1 BS qb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
-xmo2 BS qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmb1 bsb q VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
-xmb2 bsb q VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmqb4 qb BS VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * 1.2 V output, the 3.3 V input only turns the PMOS harder off
-xml1 BS_LV bsb VDDD VDDD sg13_hv_pmos w=4u l=0.4u ng=1 m=1   ; wide because VSG is only VDDD
-xml2 BS_LV bsb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xml1 BS_LV qb VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; wide because VSG is only VDDD
+xml2 BS_LV qb VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * wiring
 cwtail tail VSSA 2f  ; wire estimate
@@ -52,9 +49,7 @@ cwset set VSSA 3f  ; wire estimate
 cwreset reset VSSA 3f  ; wire estimate
 cwq1 q1 VSSA 1f  ; wire estimate
 cwqb1 qb1 VSSA 1f  ; wire estimate
-cwq q VSSA 3f  ; wire estimate
 cwqb qb VSSA 3f  ; wire estimate
-cwbsb bsb VSSA 2f  ; wire estimate
 cwbs BS VSSA 5f  ; wire estimate
 cwbslv BS_LV VSSA 20f  ; wire estimate
 .ends comparator
