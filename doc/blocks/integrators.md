@@ -2,20 +2,28 @@
 
 ## OTAs
 
-Both OTAs are the same fully differential folded cascode with a PMOS input pair, NMOS sinks and cascodes under the fold, and cascoded PMOS loads on top. Every bias comes from the 2 uA that the bias block pushes into IB, where a `w=2u l=2u` NMOS diode turns it into a gate voltage. That diode also sets the CMFB target. The sinks are drawn at the same current density as the diode, so they carry their share exactly when their gate sits at V(IB).
+Both OTAs are the same fully differential folded cascode with a PMOS input pair, NMOS sinks and cascodes under the fold, and cascoded PMOS loads on top. Every bias comes from the 2 uA that the bias block pushes into IB, where an NMOS diode turns it into a gate voltage (`w=2u l=2u` in ota2, `w=8u l=1u` on 98 kOhm of rppd in ota1). That diode also sets the CMFB target. The sinks are drawn at the same current density as the diode, with the same degeneration in ota1, so they carry their share exactly when their gate sits at V(IB).
 
 | | tail | loads | sinks | bias legs | VDDA current at tt |
 |---|---|---|---|---|---|
-| ota1 | 16 uA | 2 x 6 uA | 2 x 14 uA | 3 x 2 uA | 35.5 uA |
+| ota1 | 20 uA | 2 x 4 uA | 2 x 14 uA | 3 x 2 uA | 33.4 uA |
 | ota2 | 8 uA | 2 x 3 uA | 2 x 7 uA | 3 x 1 uA | 18.4 uA |
 
 The currents in the last column are from integrator_tran at tt and include nothing from IB, which the bias block supplies.
 
 Integrator 2 does not cancel its offset, so ota2 is drawn for matching rather than for speed: the input pair is `w=80u l=2u`, the sinks `w=30u l=9.2u` and the loads `w=6u l=4u`. Referred to the input, each matched pair of devices adds its threshold mismatch times its gm over the input pair's gm. The sinks carry 7.4 uA against the pair's 4.4 uA, so their share is the largest. The wide pair runs near weak inversion (gm/I 16 /V), which shrinks its own share and divides the others by a larger gm. The sinks' L is trimmed so that they carry their current with the gate at V(IB), because the CMFB puts that gate at V(IB) plus the output common-mode error.
 
-We got here in two steps. With the first sizes (`w=20u l=2u`, `w=7u l=2u`, `w=3u l=2u`) the offset was 4.7 mV (sigma over 16 seeds at tt, hand runs of the ota_ac deck with the kit's mismatch models). The second sizes (pair `w=40u l=2u`, sinks `w=21u l=6u`, same loads) gave 1.27 mV over 20 seeds at tt, a mean of -0.08 mV and a worst seed of 2.92 mV (seed 11), which is 2.3e-4 in mu for one sigma at about 0.18 of the offset at 128 cycles, over the 2e-4 line. A hand operating point of that circuit with a 1 mV source in series with each gate gave sensitivities of 1.00 for the pair, 1.10 for the sinks and 0.28 for the loads, so the sinks contributed 0.97 mV, the pair 0.71 mV and the loads 0.36 mV. With the present sizes ota_ac's ota2_offset_mv over the same 20 seeds has a sigma of 0.79 mV, a mean of -0.01 mV and a worst seed of 1.81 mV (seed 11), that is 1.4e-4 in mu for one sigma and 3.3e-4 for the worst seed. A hand run of the same operating point over seeds 1 to 100 gives 0.79 mV, against 1.23 mV before. The longer sinks also raised the gain from 86.7 to 91.5 dB at tt. ota1 keeps a small pair (`w=10u l=1u`, 3.6 mV sigma), because correlated double sampling removes its offset.
+We got here in two steps. With the first sizes (`w=20u l=2u`, `w=7u l=2u`, `w=3u l=2u`) the offset was 4.7 mV (sigma over 16 seeds at tt, hand runs of the ota_ac deck with the kit's mismatch models). The second sizes (pair `w=40u l=2u`, sinks `w=21u l=6u`, same loads) gave 1.27 mV over 20 seeds at tt, a mean of -0.08 mV and a worst seed of 2.92 mV (seed 11), which is 2.3e-4 in mu for one sigma at about 0.18 of the offset at 128 cycles, over the 2e-4 line. A hand operating point of that circuit with a 1 mV source in series with each gate gave sensitivities of 1.00 for the pair, 1.10 for the sinks and 0.28 for the loads, so the sinks contributed 0.97 mV, the pair 0.71 mV and the loads 0.36 mV. With the present sizes ota_ac's ota2_offset_mv over the same 20 seeds has a sigma of 0.79 mV, a mean of -0.01 mV and a worst seed of 1.81 mV (seed 11), that is 1.4e-4 in mu for one sigma and 3.3e-4 for the worst seed. A hand run of the same operating point over seeds 1 to 100 gives 0.79 mV, against 1.23 mV before. The longer sinks also raised the gain from 86.7 to 91.5 dB at tt.
 
-The CMFB is the usual switched-capacitor one. Two sense caps (`12 x 12 um`) tie the outputs to vctl, which drives the sink gates through a small rppd. Two caps of the same size take VCM - V(IB) in phi2 and are laid across the sense caps in phi1, so vctl settles at V(IB) plus the output common-mode error. The switches are single hv NMOS devices, since every node they touch sits between 0.8 and 1.4 V. The rppd between vctl and the sink gates is there for the loop bench, which breaks the common-mode loop across it (about 0.6 kOhm against 0.15 pF of sink gates in ota1 and 1.6 pF in ota2, a pole at 170 MHz or more, far above the common-mode crossovers).
+Integrator 1 cancels OTA1's offset with correlated double sampling, so ota1 is drawn for noise instead. In phi1 it sits in unity feedback on six units a side, so the noise it leaves on the summing nodes is about kT/C of that load times the pair's excess noise factor, times one plus the ratio of every other device's noise conductance to the pair's. Only those ratios are the OTA's to choose. With the first sizes (pair `w=10u l=1u` at 8 uA, sinks `w=14u l=2u` at 14 uA, loads `w=6u l=2u` at 6 uA) the model's .noise runs gave 100 uV in phi1 and 88 uV in phi2 at tt, and the sinks carried 53 % of it, the pair 30 % and the loads 15 %. The present ota1 differs in three ways.
+
+- The pair is `w=240u l=1u` in weak inversion (gm/I about 20 /V against 8 /V before), so its own excess factor is lower and every other device's noise is divided by a gm three times larger.
+- The sinks sit on 14 kOhm of rppd each, 0.2 V at 14 uA. A degenerated sink makes about the noise of its resistor, 4kT/R, against 4kT·0.8·gm for the bare MOS, and its flicker noise is divided by (1 + gm·R)^2. The sink MOS is wide (`w=56u l=1u`) so that it saturates at about 0.13 V, which keeps the fold nodes where they were. The reference diode and the two bias legs on IB get the same resistor scaled by their current.
+- The loads carry 4 uA instead of 6 uA, so the sinks carry 14 uA for a 10 uA half tail. At 2 uA the model's DC operating point of the OTA-gain circuit stopped converging at ss_cold (singular matrix at the sink gates, then NaN in the transient operating point), so 4 uA is the smallest split we use.
+
+Now the pair carries 58 % of the noise, the sink resistors 22 %, the loads 9 %, the CMFB switches 5 % and the sink MOS 5 %. The model's noise at the nominal sample is in the Results. A shorter pair (`w=160u l=0.5u`) was 2 % quieter, but its larger gm against its gate capacitance made OTA1 drift faster in the gaps (ota1_excursion_v 0.249 V at ff_hot against 0.165 V now), as described under Results.
+
+The CMFB is the usual switched-capacitor one. Two sense caps (`12 x 12 um`) tie the outputs to vctl, which drives the sink gates through a small rppd. Two caps of the same size take VCM - V(IB) in phi2 and are laid across the sense caps in phi1, so vctl settles at V(IB) plus the output common-mode error. The switches are single hv NMOS devices, since every node they touch sits between 0.8 and 1.4 V. The rppd between vctl and the sink gates is there for the loop bench, which breaks the common-mode loop across it (about 0.6 kOhm against 0.23 pF of sink gates in ota1 and 1.6 pF in ota2, a pole at 170 MHz or more, far above the common-mode crossovers).
 
 | port | meaning |
 |---|---|
@@ -32,8 +40,8 @@ The linear output range is where the open-loop gain stays above half its peak. o
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota1 output range (V) | 0.61 to 1.80 | 0.55 to 1.87 | 0.69 to 1.72 |
-| ota1, largest distance from VCM (V) | 0.58 | 0.65 | 0.51 |
+| ota1 output range (V) | 0.61 to 1.81 | 0.55 to 1.87 | 0.69 to 1.74 |
+| ota1, largest distance from VCM (V) | 0.59 | 0.65 | 0.51 |
 | ota2 output range (V) | 0.65 to 1.75 | 0.58 to 1.82 | 0.72 to 1.67 |
 | ota2, largest distance from VCM (V) | 0.55 | 0.62 | 0.47 |
 
@@ -97,34 +105,40 @@ Every figure is from the schematic with the bench's own 2 uA feed (an rppd from 
 
 | bench | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ota_ac | a_dc_db_1 | 73.6 | 73.7 | 73.5 |
+| ota_ac | a_dc_db_1 | 86.7 | 87.0 | 86.5 |
 | ota_ac | a_dc_db_2 | 91.5 | 91.5 | 91.4 |
-| ota_ac | ugf_mhz_1, 1.26 pF load | 5.9 | 4.8 | 7.1 |
+| ota_ac | ugf_mhz_1, 1.26 pF load | 17.5 | 14.0 | 21.7 |
 | ota_ac | ugf_mhz_2, 0.73 pF load | 9.2 | 7.5 | 11.2 |
-| ota_ac | pm_deg_1 | 89.4 | 89.5 | 89.2 |
+| ota_ac | pm_deg_1 | 76.7 | 78.4 | 74.8 |
 | ota_ac | pm_deg_2 | 82.3 | 83.4 | 81.0 |
-| integrator_tran | w1_step_error_dvbe | -6.4e-4 | -6.0e-4 | -5.2e-4 |
-| integrator_tran | w1_step_error_vbe | -6.2e-4 | -5.8e-4 | -6.3e-4 |
-| integrator_tran | w1_alpha_error | -1.4e-5 | -2.1e-5 | 1.1e-4 |
-| integrator_tran | w2_step_error_dvbe | 0.2e-4 | -0.5e-4 | 1.9e-4 |
-| integrator_tran | w2_step_error_vbe | -2.7e-4 | -2.2e-4 | -3.4e-4 |
-| integrator_tran | ota1_excursion_v | 0.122 | 0.132 | 0.117 |
-| integrator_tran | ota2_excursion_v | 0.162 | 0.191 | 0.170 |
-| integrator_tran | ota1_current_ua | 35.5 | 27.8 | 45.0 |
+| integrator_tran | w1_step_error_dvbe | -6.4e-4 | -5.4e-4 | -6.8e-4 |
+| integrator_tran | w1_step_error_vbe | -4.9e-4 | -3.9e-4 | -5.5e-4 |
+| integrator_tran | w1_alpha_error | -1.6e-4 | -1.5e-4 | -1.2e-4 |
+| integrator_tran | w2_step_error_dvbe | -0.4e-4 | -1.1e-4 | 1.3e-4 |
+| integrator_tran | w2_step_error_vbe | -2.9e-4 | -2.3e-4 | -3.6e-4 |
+| integrator_tran | ota1_excursion_v | 0.180 | 0.229 | 0.165 |
+| integrator_tran | ota2_excursion_v | 0.172 | 0.202 | 0.170 |
+| integrator_tran | ota1_current_ua | 33.4 | 26.2 | 42.2 |
 | integrator_tran | ota2_current_ua | 18.4 | 14.6 | 22.9 |
-| integrator_tran | w1_cm, w2_cm (V) | 1.221, 1.213 | 1.219, 1.216 | 1.224, 1.209 |
-| ota_loops | pm_int1_dm_deg | 100.7 | 100.2 | 100.9 |
-| ota_loops | pm_int1_cm_deg | 109.3 | 111.4 | 108.0 |
+| integrator_tran | w1_cm, w2_cm (V) | 1.234, 1.213 | 1.231, 1.216 | 1.238, 1.209 |
+| ota_loops | pm_int1_dm_deg | 86.5 | 87.9 | 84.9 |
+| ota_loops | pm_int1_cm_deg | 99.6 | 100.3 | 99.2 |
 | ota_loops | pm_int2_dm_deg | 87.7 | 88.3 | 87.2 |
+| model_nominal | noise_mk | 19.7 | 18.3 | 21.3 |
+| model_nominal | noise_ota1_mk | 12.3 | 11.3 | 13.6 |
 | ota_loops | pm_int2_cm_deg | 82.7 | 82.9 | 82.5 |
 
-Integrator 1 has its smaller margins in phi2 and integrator 2 in phi1, at every corner. The bench prints the margin of each phase too (pm_int1_dm_phi1_deg and so on). The crossovers at tt are 3.0 to 4.4 MHz for the differential loops and 2.2 to 16 MHz for the common-mode loops.
+Integrator 1's differential loop has its smaller margin in phi1 and its common-mode loop in phi2, and integrator 2 has both in phi1, at every corner. The bench prints the margin of each phase too (pm_int1_dm_phi1_deg and so on). At tt integrator 1's differential loop crosses at 12.3 MHz in phi1 and 8.1 MHz in phi2, integrator 2's at 3.0 to 4.4 MHz, and the common-mode loops at 2.2 to 4.0 MHz.
+
+The quieter ota1 moved integrator 1's figures. Its larger gm took the differential crossovers from about 4 MHz to 8 to 12 MHz and the margins from 100 to 85 to 88 deg, and the gain from 73.6 to 86.7 dB at tt. The pair's gate capacitance (0.49 pF a side) adds to the summing nodes, so the realised alpha moved by about 1.3e-4 at tt (w1_alpha_error -1.6e-4 against -1.4e-5), still about 4e-5 in mu. The model's noise estimate at the nominal sample fell from 25.5, 23.4 and 27.9 mK to 19.7, 18.3 and 21.3 mK at tt, ss_cold and ff_hot. OTA1's part fell from 20.3, 18.5 and 22.6 mK to 12.3, 11.3 and 13.6 mK, so the 20 mK stretch line is met at tt and ss_cold and missed by 1.3 mK at ff_hot.
+
+ota1's reference diode now sits at about 0.90 V at tt, where the old one sat at 0.79 V. integrator_tran and ota_loops start vctl at 0.8 V, so integrator 1's outputs start up to 0.22 V (ss_cold) above VCM, and the CMFB halves that every cycle. That start is where integrator_tran finds ota1_excursion_v at tt and ss_cold (0.180 and 0.229 V at 92.8 us). From the third cycle on the largest distance is 0.127, 0.108 and 0.165 V at tt, ss_cold and ff_hot, against 0.122, 0.132 and 0.117 V with the first ota1. At ff_hot the larger gm drifts further in the gaps.
 
 The resized ota2 moved integrator 2's figures a little. Its common-mode loop now crosses at 4.0 and 2.2 MHz at tt (6.9 and 4.1 MHz before), because the sense caps now drive more than twice the sink gate area. The common mode therefore recovers more slowly from the one-sided VBE charge, and ota2_excursion_v rose from 0.183 to 0.191 V at ss_cold and from 0.142 to 0.170 V at ff_hot, still far inside the linear range. The wider pair adds capacitance on the summing nodes (0.40 pF a side against 0.22 pF), which moved w2_step_error_vbe from -2.1e-4 to -2.7e-4 at tt. By hand, the pair alone gave -2.9e-4 and the sinks alone -1.7e-4. Integrator 2's step errors reach mu only through the b term, so this is negligible. The margins before were 89.2, 89.8 and 88.7 deg (int2_dm) and 83.9, 84.4 and 83.5 deg (int2_cm), and ota_ac's pm_deg_2 was 85.8, 86.5 and 85.1 deg.
 
 The step errors are the measured change of w1 or w2 over one cycle against the loop equations, as a fraction of the ideal step, for cycles 3 (dVBE) and 4 (VBE) of a bs pattern 0 1 0 1 0 after reset. w1_alpha_error compares integrator 1's dVBE step with its VBE step, so it is how far the realised alpha is off. That is the part that reaches mu, at about mu·(1 - mu) times its value. The -6e-4 that both of integrator 1's steps share is finite gain, about 1/(A·beta) with beta = 4/11 in phi2, and it scales both packets alike. Integrator 2's step errors reach the decoded ratio only through the small b term of the incremental weights.
 
-The outputs move most at the start of a phase, where the packet arrives before the OTA answers. In the gaps the summing nodes only carry the switch charge that the ballast units hold down, so OTA1 drifts slowly, and a longer gap lets it drift further. Hand runs of the same deck with a 500 ns slot (a 1 us gap) gave ota1_excursion_v of 0.131 V at ss_cold, 0.225 V at tt and 0.350 V at ff_hot, each inside that corner's range above, and step errors within 8e-5 of the 150 ns runs.
+The outputs move most at the start of a phase, where the packet arrives before the OTA answers. In the gaps the summing nodes only carry the switch charge that the ballast units hold down, so OTA1 drifts slowly, and a longer gap lets it drift further. Hand runs of the same deck with a 500 ns slot (a 1 us gap) gave ota1_excursion_v of 0.131 V at ss_cold, 0.225 V at tt and 0.350 V at ff_hot, each inside that corner's range above, and step errors within 8e-5 of the 150 ns runs. Those runs were made with the first ota1. With the present one the 500 ns slot gives 0.471 V at ff_hot, because its gm is three times larger. That is inside its 0.51 V range there but above the 0.45 V of the conversion's ota_excursion row, so the conversion's gap must stay well short of 1 us.
 
 The same deck at a 150 ns slot with the first circuits (banks wired to VL and VR, no wire loads in the OTAs) gave these figures, and with a 500 ns slot at ss_cold that design stopped with "timestep too small" at the start of a phi2:
 
