@@ -88,7 +88,7 @@ cww2p w2p 0 20f
 cww2n w2n 0 20f
 
 * The CMFB nodes have no DC path, so the run starts from their settled levels.
-.ic v(xint1.xota.vctl)=0.8 v(xint2.xota.vctl)=0.8 v(w1p)=1.2 v(w1n)=1.2 v(w2p)=1.2 v(w2n)=1.2
+.ic v(xint1.xota.vctl)=0.9 v(xint2.xota.vctl)=0.8 v(w1p)=1.2 v(w1n)=1.2 v(w2p)=1.2 v(w2n)=1.2
 
 .control
 set num_threads=1

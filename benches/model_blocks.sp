@@ -399,8 +399,10 @@ circbyline model blocks: OTA noise in both phases
 circbyline .include CONTINUED_HEADER
 circbyline .include SIGNOFF_NETLIST
 circbyline vdda vdda 0 {vdd}
-circbyline iib1 vdda ib1 dc $ib1
-circbyline iib2 vdda ib2 dc $ib2
+circbyline iib1a vdda ib1a dc $ib1
+circbyline iib1b vdda ib1b dc $ib1
+circbyline iib2a vdda ib2a dc $ib2
+circbyline iib2b vdda ib2b dc $ib2
 circbyline vcm vcm 0 dc $vcm
 circbyline vnin nin 0 dc 0 ac 1
 circbyline rnin nin 0 1k
@@ -410,10 +412,10 @@ circbyline vp2 p2 0 0
 circbyline vq1 q1 0 0
 circbyline vq2 q2src 0 {vdd}
 circbyline rq2 q2src q2 1k
-circbyline xa1 vdda 0 a1p a1n a1n a1p ib1 vcm p1 p2 ota1
+circbyline xa1 vdda 0 a1p a1n a1n a1p ib1a vcm p1 p2 ota1
 circbyline xa1p a1p 0 cap_cmim w=16u l=16u m=6
 circbyline xa1n a1n 0 cap_cmim w=16u l=16u m=6
-circbyline xb1 vdda 0 b1p b1n b1op b1on ib1 vcm q1 q2 ota1
+circbyline xb1 vdda 0 b1p b1n b1op b1on ib1b vcm q1 q2 ota1
 circbyline xb1p b1p 0 cap_cmim w=16u l=16u m=6
 circbyline xb1n b1n 0 cap_cmim w=16u l=16u m=6
 circbyline xb1ip b1p b1on cap_cmim w=16u l=16u m=4
@@ -422,27 +424,27 @@ circbyline xb1lp b1op 0 cap_cmim w=8u l=8u m=3
 circbyline xb1ln b1on 0 cap_cmim w=8u l=8u m=3
 circbyline lb1p b1on b1p 1e9
 circbyline lb1n b1op b1n 1e9
-circbyline xa2 vdda 0 a2p a2n a2op a2on ib2 vcm p1 p2 ota2
+circbyline xa2 vdda 0 a2p a2n a2op a2on ib2a vcm p1 p2 ota2
 circbyline xa2p a2p 0 cap_cmim w=8u l=8u m=3
 circbyline xa2n a2n 0 cap_cmim w=8u l=8u m=3
 circbyline xa2ip a2p a2on cap_cmim w=8u l=8u m=6
 circbyline xa2in a2n a2op cap_cmim w=8u l=8u m=6
 circbyline la2p a2on a2p 1e9
 circbyline la2n a2op a2n 1e9
-circbyline xb2 vdda 0 b2p b2n b2op b2on ib2 vcm q1 q2 ota2
+circbyline xb2 vdda 0 b2p b2n b2op b2on ib2b vcm q1 q2 ota2
 circbyline xb2p b2p 0 cap_cmim w=8u l=8u m=12
 circbyline xb2n b2n 0 cap_cmim w=8u l=8u m=12
 circbyline xb2ip b2p b2on cap_cmim w=8u l=8u m=6
 circbyline xb2in b2n b2op cap_cmim w=8u l=8u m=6
 circbyline lb2p b2on b2p 1e9
 circbyline lb2n b2op b2n 1e9
-circbyline ecma1 cma1 0 vol='v(ib1) + (v(a1p) + v(a1n))/2 - v(vcm)'
+circbyline ecma1 cma1 0 vol='v(ib1a) + (v(a1p) + v(a1n))/2 - v(vcm)'
 circbyline lcma1 cma1 xa1.vctl 1e9
-circbyline ecmb1 cmb1 0 vol='v(ib1) + (v(b1op) + v(b1on))/2 - v(vcm)'
+circbyline ecmb1 cmb1 0 vol='v(ib1b) + (v(b1op) + v(b1on))/2 - v(vcm)'
 circbyline lcmb1 cmb1 xb1.vctl 1e9
-circbyline ecma2 cma2 0 vol='v(ib2) + (v(a2op) + v(a2on))/2 - v(vcm)'
+circbyline ecma2 cma2 0 vol='v(ib2a) + (v(a2op) + v(a2on))/2 - v(vcm)'
 circbyline lcma2 cma2 xa2.vctl 1e9
-circbyline ecmb2 cmb2 0 vol='v(ib2) + (v(b2op) + v(b2on))/2 - v(vcm)'
+circbyline ecmb2 cmb2 0 vol='v(ib2b) + (v(b2op) + v(b2on))/2 - v(vcm)'
 circbyline lcmb2 cmb2 xb2.vctl 1e9
 circbyline vu2a u2a 0 dc 0 ac 1
 circbyline xu2 u2a u2b cap_cmim w=8u l=8u
@@ -450,6 +452,8 @@ circbyline vu2b u2b 0 0
 circbyline .end
 * Each OTA sits in its phi1 and phi2 configurations with the summing-node and output loads of
 * the integrators, switches closed as wires: their own noise is the kT/C that the model counts.
+* Every OTA has a bias source of its own, as in the macro; two OTAs on one source each took half
+* of its current.
 * In phi1 OTA1 is in unity feedback on its bank and VBE or dummy unit. In phi2 it integrates
 * onto four units with integrator 2's w1 units on its outputs. OTA2 integrates onto six 8 x 8
 * units with the three w1 units on its summing nodes in phi1 and twelve in phi2. The inductors

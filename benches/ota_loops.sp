@@ -125,7 +125,7 @@ lcm2 cmd2 cmr2 1
 rcm2 cmr2 xota2.vctl 1e15
 
 * The CMFB nodes have no DC path, so the transient starts from their settled levels.
-.ic v(xota1.vctl)=0.8 v(xota2.vctl)=0.8 v(w1p)=1.2 v(w1n)=1.2 v(w2p)=1.2 v(w2n)=1.2
+.ic v(xota1.vctl)=0.9 v(xota2.vctl)=0.8 v(w1p)=1.2 v(w1n)=1.2 v(w2p)=1.2 v(w2n)=1.2
 
 .control
 set num_threads=1

@@ -267,3 +267,9 @@ Two further cuts were measured on four-cycle runs of the same deck, four runs si
 The level shifter's OUTB had its own inverter, which no line of the macro uses, so each of the nine shifters switched two MOS for nothing. OUTB is now the core node that drives the output inverter, and the level shifter bench loads it with its wire only, as the macro does. `signoff run signoff/level_shifter.toml` passes (sf, 3.6 V from 1.08 V, 0 °C: delays 0.47 and 2.57 ns), and the six crossed corners give 2.35 to 3.52 ns (ss_cold_bcs). This change went in after the CI run above, so no whole run of CI covers it. Hand runs of the CI deck with it, 20 cycles at each corner side by side, ran without a stall and took 1,307.9 (tt), 1,309.2 (ss_cold) and 1,293.7 (ff_hot) time points a counted cycle, and the tt run matched the same deck at reltol 1e-4 (`tobel.tolerance`): identical bits over 17 counted cycles, w1 within 2.77 uV and w2 within 46.8 uV at the cycle ends.
 
 xtrtol = 2 ran the four cycles without a stall and would save about 17 %, but a 20-cycle run of the same deck at tt with the level shifter above stopped with "timestep too small" at 750.14 us, a clock edge just past the four cycles. It is the runaway of the tool notes, which moves with small changes, and the setting is not adopted.
+
+## Start-up release and the held copy
+
+`bias_startup` compared each copy only with copy a's final current, so a start-up branch that never lets go, which moves every copy to the same wrong current, passed. With the detector's gate drawn on VSSA instead of the reference diode (`tests/faults/startup_pullup_never_released.patch`), the old bench read 9.9 us at tt and met its row, while the unit current sat at 14.4 uA instead of 1.04 uA. The bench now reads the detector output `su` of each copy over the last 100 us, and a copy whose output is above 0.3 V has not started and reads the end of the run. A started core holds `su` at 1.8 to 2.7 mV at the three locked corners, and the fault reads 1,200 us at tt and sf_hv_cold. The figure `startup_gate_end_v` prints the largest of the three.
+
+At fs_lv_hot the held copy, which started with the supply at its value and the core switched off, stopped in its operating point with "Transient op failed, timestep too small" after the npn13G2 self-heating returned NaN at zero current. The copy now ramps up with copy a's 100-step ramp while held and is let go at 20 us, so it still sits in its zero-current state at full supply for 10 us, and its operating point is the all-zero one of the other copies. `signoff sim` runs it at fs_lv_hot (21.4 us) and at the locked corners (17.4, 25.7 and 12.5 us at tt, ss_cold and ff_hot).
