@@ -71,7 +71,9 @@ def test_a_failed_model_run_fails_before_the_transistors(monkeypatch, tmp_path, 
     environment(monkeypatch, tmp_path)
     monkeypatch.chdir(tmp_path)
     ran = []
+    monkeypatch.setattr(conversion_bench.devices, "read_subcircuits", lambda paths: {})
+    monkeypatch.setattr(conversion_bench.devices, "count_mos", lambda top, found: 0)
     monkeypatch.setattr(conversion_bench, "run_transistors", lambda *arguments: ran.append(arguments))
     assert conversion_bench.main() == 1
-    assert "error" in capsys.readouterr().err
+    assert "model" in capsys.readouterr().err
     assert not ran

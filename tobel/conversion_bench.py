@@ -8,13 +8,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import conversion_post, model, model_blocks
+from . import conversion_post, devices, model, model_blocks
 from .spiceout import SpiceOutputError, read_wrdata
 
 DECK = Path("benches") / "conversion.sp"
 RUN_DECK = "conversion.sp"
 RUN_LOG = "run.log"
 MODEL_FOLDER = "model"
+TOP = "tobel_therm"
 CIRCUIT_INCLUDE = re.compile(r"^\.include\s+(?P<path>\.\./circuits/\S+)\s*$", re.IGNORECASE)
 PARAM = re.compile(r"^\.param\s", re.IGNORECASE)
 # wrdata writes numdgt digits, and the time column needs ten to keep the points of a burst apart.
@@ -102,6 +103,9 @@ def main():
     root = Path.cwd()
 
     try:
+        # the macro's MOS, from the same cells that the run simulates
+        subcircuits = devices.read_subcircuits([netlist, root / "circuits" / f"{TOP}.spice"])
+        macro_mos = devices.count_mos(TOP, subcircuits)
         # The model's block runs go first: they take seconds, the transistors an hour.
         if not short:
             mu_model, parameters = model_ratio(folder, header, netlist, root, temperature)
@@ -109,6 +113,7 @@ def main():
     except (OSError, ValueError, SpiceOutputError) as error:
         print(f"error: conversion bench: {error}", file=sys.stderr)
         return 1
+    print(f"macro_mos = {macro_mos}")
 
     # the transistors' figures, as the conversion's post prints them
     status = conversion_post.main()
