@@ -5,8 +5,8 @@ StrongARM comparator, decisions at +/-1 mV and kickback
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
-* strobe at 8 kHz, a 6 ns pulse as the phase generator makes it
-vstb stb 0 pulse(0 {vdd} 20u 1n 1n 6n 125u)
+* strobe at 8 kHz, a 3 ns pulse as the phase generator makes it
+vstb stb 0 pulse(0 {vdd} 20u 1n 1n 3n 125u)
 rstb stb strobe 500
 cstrobe strobe 0 30f  ; route from the phase generator, as in the macro
 

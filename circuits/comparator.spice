@@ -24,16 +24,17 @@ xmin2 set on VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xmip1 reset op VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xmip2 reset op VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
-* NOR SR latch, holds the bit while the StrongARM sits in reset
-* BS changes only on a decision, in the rising gap, and holds through phi2.
-xmq1 q1 reset VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1  ; two in series, BS carries two gates and 10 fF
-xmq2 BS qb q1 VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
-xmq3 BS reset VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmq4 BS qb VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmqb1 qb1 set VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
-xmqb2 qb BS qb1 VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1
-xmqb3 qb set VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
-xmqb4 qb BS VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+* bit held on BS itself between decisions
+* BS is driven only while a decision is up and otherwise holds its charge. A cross-coupled latch
+* here flipped in simulation when ngspice retried a step from a diverged Newton iterate, because
+* either of its states solves the circuit. A held charge has one solution. The drivers' leakage
+* moves BS by a few mV a cycle.
+xmsb1 setb set VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xmsb2 setb set VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xmbsp BS setb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; BS carries 30 fF of gates and wire
+xmbsn BS reset VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
+xmqbp qb BS VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
+xmqbn qb BS VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 
 * 1.2 V output, the 3.3 V input only turns the PMOS harder off
 xml1 BS_LV qb VDDD VDDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; wide because VSG is only VDDD
@@ -47,8 +48,7 @@ cwon on VSSA 3f  ; wire estimate
 cwop op VSSA 3f  ; wire estimate
 cwset set VSSA 3f  ; wire estimate
 cwreset reset VSSA 3f  ; wire estimate
-cwq1 q1 VSSA 1f  ; wire estimate
-cwqb1 qb1 VSSA 1f  ; wire estimate
+cwsetb setb VSSA 1f  ; wire estimate
 cwqb qb VSSA 3f  ; wire estimate
 cwbs BS VSSA 5f  ; wire estimate
 cwbslv BS_LV VSSA 20f  ; wire estimate

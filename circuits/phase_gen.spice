@@ -49,13 +49,14 @@ xmp2bp P2B P2 VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 xmp2bn P2B P2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
 * strobe, a short pulse at the start of the first slot's rise
-* The comparator's StrongARM then sits in reset for the rest of the cycle and its SR latch holds
-* the bit. A StrongARM held with its tail on through phi1 flipped on its own in simulation
-* whenever a time step was retried near a slot edge.
+* The comparator's StrongARM then sits in reset for the rest of the cycle and BS holds the bit as
+* charge. A StrongARM held with its tail on through phi1 flipped on its own in simulation
+* whenever a time step was retried near a slot edge. The pulse ends as the pointer moves, so both
+* fall into one burst of time steps.
 xmmbp middle_b middle VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xmmbn middle_b middle VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 cwmiddle_b middle_b VSSA 3f  ; wire estimate
-xmpep pulse_end middle_b VDDA VDDA sg13_hv_pmos w=0.3u l=10u ng=1 m=1  ; slow rise sets the pulse width
+xmpep pulse_end middle_b VDDA VDDA sg13_hv_pmos w=0.3u l=5u ng=1 m=1  ; slow rise sets the pulse width, about 3 ns
 xmpen pulse_end middle_b VSSA VSSA sg13_hv_nmos w=0.3u l=2u ng=1 m=1  ; only has to recover within phi1
 cwpulse_end pulse_end VSSA 2f  ; wire estimate
 xmstbpa stbs middle_b VDDA VDDA sg13_hv_pmos w=3u l=0.4u ng=1 m=1  ; two in series for the tail and reset gates, about 50 fF

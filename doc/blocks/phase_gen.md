@@ -8,7 +8,7 @@ The phase generator makes every 3.3 V control line of the modulator from the lev
 | t + T | SWAP falls if it was high, STROBE pulses, LATCH_LV rises, the new bit reaches BS, BSQ and BS_LV | LATCH_LV falls, SWAP rises if the bit is 0 |
 | t + 2T | P1EB and P1E close, then P1B and P1 | P2E and P2EB close, then P2 and P2B |
 
-The early pair of each phase always moves ahead of its late pair, at opening and at closing. The pointer and IRST lines, which the level shifters drive from the logic, follow LATCH_LV by 2 to 5 ns and so fall into the t + T cluster of the rising gap.
+The early pair of each phase always moves ahead of its late pair, at opening and at closing. The pointer and IRST lines, which the level shifters drive from the logic, follow LATCH_LV by about 2 ns (the new unit) and 4 ns (the old unit) and so fall into the t + T cluster of the rising gap, together with the end of the strobe pulse.
 
 ## Delay slots
 
@@ -22,9 +22,11 @@ P1EB is NAND(CLK_HV, late) and P2E is NOR(CLK_HV, late), so each phase opens str
 
 ## Strobe, latch clock and bit
 
-STROBE is a short pulse, NOR(middle_b, pulse_end), that starts when `middle` rises and ends when a weak inverter (PMOS 0.3/10 um) has pulled `pulse_end` up, about 6 ns later. It never fires in the falling gap, because there `middle_b` rises first. The comparator decides on the pulse and its SR latch holds BS for the rest of the cycle while the StrongARM sits in reset. BS therefore changes only in the rising gap, after P2 has opened, and stays put through the whole of the next phi2, so no bit copy is needed. BSQB and BSQ are two inverters on BS.
+STROBE is a short pulse, NOR(middle_b, pulse_end), that starts when `middle` rises and ends when a weak inverter (PMOS 0.3/5 um) has pulled `pulse_end` up, about 3 ns later. It never fires in the falling gap, because there `middle_b` rises first. The comparator decides within about 1 ns of the pulse's start at every corner, and the pulse ends as the pointer moves, so both fall into one burst of time steps. BS therefore changes only in the rising gap, after P2 has opened, and stays put through the whole of the next phi2, so no bit copy is needed. BSQB and BSQ are two inverters on BS.
 
 The StrongARM is kept in reset between pulses on purpose. Held with its tail on through phi1 (STROBE high from the rising to the falling gap), it flipped on its own in simulation, at ss_cold and at tt, at a time step that ngspice retried next to the first slot's edge.
+
+BS is held as charge between decisions, not in a latch. A PMOS (through an inverter on `set`) pulls it up and an NMOS on `reset` pulls it down, and both are off while the StrongARM is in reset. The NOR SR latch that held BS before flipped at ss_cold_bcs in every falling gap of phase_gen_tran (20 sequence errors), after accepted steps of 13 to 24 ns with every input steady. ngspice retries a rejected step from the last Newton iterate on the kit's devices, and a bistable node can converge to its other state from there. A held charge has one solution, so the same retry restores it. BS carries about 30 fF, and the off drivers' leakage moves it by a few mV a cycle.
 
 LATCH_LV is `middle_b` brought down to VDDD by an inverter on VDDD (hv devices, PMOS 2 um because its VSG is only VDDD). It rises with the strobe pulse in the rising gap and falls in the falling gap, where the logic ignores it.
 
@@ -32,7 +34,7 @@ SWAP is NOR(BSQ, middle) and SWAPB its complement. SWAP falls as `middle` rises,
 
 ## Devices and loads
 
-The block has 48 MOS and two cap_cmim, against 57 MOS before and 120 MOS in the first design. The comparator has 25 MOS (29 before). Every internal node carries a wire estimate of 1 to 10 fF. The output loads assumed for sizing are those of the testbench below.
+The block has 48 MOS and two cap_cmim, against 57 MOS before and 120 MOS in the first design. The comparator has 23 MOS (25 with the SR latch, 29 before). Every internal node carries a wire estimate of 1 to 10 fF. The output loads assumed for sizing are those of the testbench below.
 
 | output | load | driver (PMOS/NMOS) |
 |---|---|---|
@@ -66,7 +68,6 @@ phase_gen_tran runs 4.5 clock cycles of 125 us with the comparator on STROBE and
 | ss_cold_bcs | 131.8 | 169.2 | 165.6 | 173.9 | 173.6 | 6.40 | 2.70 | 20 | 839 |
 | ff_hot_wcs | 158.5 | 164.4 | 163.6 | 174.7 | 176.8 | 6.57 | 1.90 | 0 | 777 |
 
-At ss_cold_bcs the comparator's SR latch flips in the falling gap at a time step that ngspice retries about 25 ns before the first slot's reader switches (after accepted steps of 13 to 24 ns), with STROBE low and every input of the latch steady. The same deck with a 10 ns tmax gives 0 sequence errors and a min_gap_ns of 158.2, so the flip is numerical. It stays listed as a failure, because the conversion steps just as far there.
 
 ## Testbench
 
@@ -88,3 +89,5 @@ For every gap the deck counts the crossings of each line at half its supply, wit
 ## Cost in the modulator
 
 benches/control_tran.sp holds both integrators, the comparator and the phase generator driven through a clock level shifter, with a front-end stand-in whose VL and VR swap with SWAP. It runs at the conversion's settings (reltol 2e-4, gear, trtol 1, tmax 5 us, KLU) and prints the accepted time points a cycle over five cycles. The integrators alone, under ideal phases at the same settings, take about 495 points a cycle (integrator_tran).
+
+In the whole-circuit conversion (`make convert_short CYCLES=8`, tt) the control with this phase generator, the 3 ns strobe, BS held as charge and the faster level shifters takes 1,136 points a counted cycle against 1,140 before, measured side by side. The faster shifters and the shorter strobe alone gave 1,112. The middle burst of the rising gap still holds three clusters about 2.5 ns apart: SWAP, STROBE and the decision, then LATCH_LV's pointer edges with the end of the strobe, then the old unit's lines, whose level-shifter node rises through a ratioed pull-up.
