@@ -50,7 +50,7 @@ All 3.3 V outputs are active high as named. P1/P1E and P2/P2E are high while the
 
 BS_LV is valid from about 3 ns after the strobe pulse until the next rising gap, so the logic can register it at the falling clock edge.
 
-No start-up condition is needed. From an all-zero start the phases take the clock's state within a few hundred nanoseconds, and the first strobe sets the comparator's SR latch.
+No start-up condition is needed. From an all-zero start the phases take the clock's state within a few hundred nanoseconds, and the first strobe sets BS.
 
 ## Results
 
