@@ -1,4 +1,4 @@
-* StrongARM comparator with SR latch and 1.2 V output
+* StrongARM comparator with a charge-held bit and 1.2 V output
 .subckt comparator VDDA VDDD VSSA INP INN STROBE BS BS_LV
 
 * StrongARM latch, NMOS input for a common mode near VCM
@@ -27,8 +27,8 @@ xmip2 reset op VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 * bit held on BS itself between decisions
 * BS is driven only while a decision is up and otherwise holds its charge. A cross-coupled latch
 * here flipped in simulation when ngspice retried a step from a diverged Newton iterate, because
-* either of its states solves the circuit. A held charge has one solution. The drivers' leakage
-* moves BS by a few mV a cycle.
+* either of its states solves the circuit. A held charge has one solution. At ff and 60 C the held
+* level stays within 0.12 V of its rail over a whole cycle.
 xmsb1 setb set VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 m=1
 xmsb2 setb set VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 xmbsp BS setb VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 m=1  ; BS carries 30 fF of gates and wire

@@ -16,7 +16,7 @@ The first op-amp had a `w=8u l=4u` pair (gm/I 9.1 /V) on single `w=4u l=10u` loa
 
 ## Comparator
 
-The comparator is a StrongARM latch with an NMOS input pair, because its input common mode is VCM and an NMOS pair at 1.2 V has room at every corner. It evaluates while STROBE is high and precharges both outputs to VDDA while STROBE is low. The outputs go through equal inverters into a NOR SR latch, which holds BS while both outputs are precharged. BS_LV comes from an hv inverter on VDDD. Its PMOS sees at most VDDD as gate drive, so it is `w=4u`.
+The comparator is a StrongARM latch with an NMOS input pair, because its input common mode is VCM and an NMOS pair at 1.2 V has room at every corner. It evaluates during a 3 ns STROBE pulse in the rising gap and precharges both outputs to VDDA for the rest of the cycle. The outputs go through equal inverters, and the decided side drives BS for the few nanoseconds of the pulse: a PMOS through one more inverter pulls it up after a 1, an NMOS pulls it down after a 0. Between pulses both drivers are off and BS holds its level as charge on about 30 fF of gates and wire. At ff and 60 °C the held level stays within 0.12 V of its rail over a whole cycle (a hand run of the comparator alone). A cross-coupled SR latch held the bit before, but in simulation it flipped at ss_cold_bcs whenever ngspice retried a step from a diverged Newton iterate, because either of its states solves the circuit; a held charge has one solution. BS_LV comes from an hv inverter on VDDD. Its PMOS sees at most VDDD as gate drive, so it is wide.
 
 The phase generator has its own description in phase_gen.md.
 
@@ -54,4 +54,4 @@ The bias draws 18.5 uA at tt against the 15 uA of the budget. The total budget s
 
 ## Testbenches
 
-bias_op ramps the supply and averages the currents from 250 to 300 us. The unit current is the front end's QL with the pointer at source 0, measured in its emitter. bias_loop uses Tian's method, a voltage and a current injection at VBP, so both the op-amp output and the 18 gates see their real loads. bias_startup runs three copies of the bias with the front end as load, each behind 2 Ohm and 10 nH onto 100 pF. The first ramps VDDA in 10 us, the second in 1 ms, and the third has VDDA at its value from the start while testbench switches hold VBP and VBPC at VDDA and the op-amp's output device off, which is the zero-current state, until 20 us. Each reports the last time its unit current is more than 1 % from the final value of the first copy, counted from the start of the fast ramp, from the end of the slow ramp and from the release. settle_us is the worst of the three. comparator_tran drives the inputs through 20 kOhm onto 0.3 pF (a stand-in for OTA2's output) with the macro's 30 fF on STROBE. It first finds the input offset by a 14-step bisection over ±50 mV, one strobe each, then alternates +1 and -1 mV about that threshold with a 50 mV step in between to show that no decision is remembered, and counts wrong bits. Each decision delay is measured from its own strobe, because the SR latch starts from an arbitrary state.
+bias_op ramps the supply and averages the currents from 250 to 300 us. The unit current is the front end's QL with the pointer at source 0, measured in its emitter. bias_loop uses Tian's method, a voltage and a current injection at VBP, so both the op-amp output and the 18 gates see their real loads. bias_startup runs three copies of the bias with the front end as load, each behind 2 Ohm and 10 nH onto 100 pF. The first ramps VDDA in 10 us, the second in 1 ms, and the third takes the fast ramp while testbench switches hold VBP and VBPC at VDDA and the op-amp's output device off, which is the zero-current state, until 20 us, so it sits in that state at full supply for 10 us. Each reports the last time its unit current is more than 1 % from the final value of the first copy, counted from the start of the fast ramp, from the end of the slow ramp and from the release. A copy whose start-up detector output is still above 0.3 V at the end has not started and reports the end of the run, because a start-up branch that never lets go moves every copy to the same wrong current. settle_us is the worst of the three. comparator_tran drives the inputs through 20 kOhm onto 0.3 pF (a stand-in for OTA2's output) with the macro's 30 fF on STROBE and a 3 ns strobe pulse. It first finds the input offset by a 14-step bisection over ±50 mV, one strobe each, then alternates +1 and -1 mV about that threshold with a 50 mV step in between to show that no decision is remembered, and counts wrong bits. Each decision delay is measured from its own strobe, because BS starts from an arbitrary state.

@@ -26,7 +26,7 @@ STROBE is a short pulse, NOR(middle_b, pulse_end), that starts when `middle` ris
 
 The StrongARM is kept in reset between pulses on purpose. Held with its tail on through phi1 (STROBE high from the rising to the falling gap), it flipped on its own in simulation, at ss_cold and at tt, at a time step that ngspice retried next to the first slot's edge.
 
-BS is held as charge between decisions, not in a latch. A PMOS (through an inverter on `set`) pulls it up and an NMOS on `reset` pulls it down, and both are off while the StrongARM is in reset. The NOR SR latch that held BS before flipped at ss_cold_bcs in every falling gap of phase_gen_tran (20 sequence errors), after accepted steps of 13 to 24 ns with every input steady. ngspice retries a rejected step from the last Newton iterate on the kit's devices, and a bistable node can converge to its other state from there. A held charge has one solution, so the same retry restores it. BS carries about 30 fF, and the off drivers' leakage moves it by a few mV a cycle.
+BS is held as charge between decisions, not in a latch. A PMOS (through an inverter on `set`) pulls it up and an NMOS on `reset` pulls it down, and both are off while the StrongARM is in reset. The NOR SR latch that held BS before flipped at ss_cold_bcs in every falling gap of phase_gen_tran (20 sequence errors), after accepted steps of 13 to 24 ns with every input steady. ngspice retries a rejected step from the last Newton iterate on the kit's devices, and a bistable node can converge to its other state from there. A held charge has one solution, so the same retry restores it. BS carries about 30 fF, and at ff and 60 °C its held level stays within 0.12 V of its rail over a whole cycle (a hand run of the comparator alone).
 
 LATCH_LV is `middle_b` brought down to VDDD by an inverter on VDDD (hv devices, PMOS 2 um because its VSG is only VDDD). It rises with the strobe pulse in the rising gap and falls in the falling gap, where the logic ignores it.
 
