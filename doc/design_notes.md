@@ -183,6 +183,8 @@ One case failed, in a testbench rather than a block. bias_startup stopped with "
 
 Two benches could not be run from the crossed configuration at first: dem was missing there (it has been added), and dem in `signoff/tobel_therm.toml` always runs its row's 20 seeds. The dem figures above come from hand copies of signoff's decks with the crossed corners' libraries, checked against signoff's own result at ff_hot, 0 C, seed 1.
 
+`make crossed_corners` now runs each bench in a worker of its own over the six corners, holds the block rows with their limits (bias loop and start-up, the four integrator margins, the level shifter's flips and delays, the phase sequence and its gaps, the comparator's decisions), prints a pass or fail line a run and fails when one does. Before, it piped its loop into tee and exited 0 whatever failed, and `bias_startup` had stopped at fs_lv_hot (Start-up release and the held copy). On the final circuits of the control of lower cost all 66 runs passed (`make crossed_corners` in the work tree of dbb103b, whose circuits this head keeps but for a comment). The worst figures: bias loop 78.7 deg (ff_lv_cold), start-up 21.4 us (fs_lv_hot), integrator margins 82.4 deg (int2 common mode, ff_lv_cold) and 83.8 deg (int1 differential, ss_cold_bcs), DC gains 85.4 and 91.2 dB, level-shifter delays 5.8 ns (ss_cold_bcs), phase generator min_gap 130.6 ns (sf_hv_cold) with no sequence error, comparator decisions 0.68 to 1.13 ns with no wrong bit, OTA excursions in `integrator_tran` 0.144 and 0.220 V, and the DEM residue of the nominal sample 0.09 to 0.10 uV.
+
 ## Mismatch against the budget
 
 Each block whose offset enters the error budget was run with 20 fixed seeds (1 to 20) at tt with `signoff sim ... --samples 20`, outside CI.
@@ -273,3 +275,69 @@ xtrtol = 2 ran the four cycles without a stall and would save about 17 %, but a 
 `bias_startup` compared each copy only with copy a's final current, so a start-up branch that never lets go, which moves every copy to the same wrong current, passed. With the detector's gate drawn on VSSA instead of the reference diode (`tests/faults/startup_pullup_never_released.patch`), the old bench read 9.9 us at tt and met its row, while the unit current sat at 14.4 uA instead of 1.04 uA. The bench now reads the detector output `su` of each copy over the last 100 us, and a copy whose output is above 0.3 V has not started and reads the end of the run. A started core holds `su` at 1.8 to 2.7 mV at the three locked corners, and the fault reads 1,200 us at tt and sf_hv_cold. The figure `startup_gate_end_v` prints the largest of the three.
 
 At fs_lv_hot the held copy, which started with the supply at its value and the core switched off, stopped in its operating point with "Transient op failed, timestep too small" after the npn13G2 self-heating returned NaN at zero current. The copy now ramps up with copy a's 100-step ramp while held and is let go at 20 us, so it still sits in its zero-current state at full supply for 10 us, and its operating point is the all-zero one of the other copies. `signoff sim` runs it at fs_lv_hot (21.4 us) and at the locked corners (17.4, 25.7 and 12.5 us at tt, ss_cold and ff_hot).
+
+## Control at a lower cost
+
+The conversion decides whether CI fits, and almost all of its time points sit in the switching bursts at the clock edges, while every point evaluates every device. The circuit that first met every row took 1,310 accepted points, 4,300 Newton iterations and 29 to 32 CPU seconds a counted cycle on 488 MOS (tt, `make convert_short CYCLES=8`, run beside each new deck below). Both integrators alone under ideal phases take about 495 to 525 points a cycle, so the control was where the cost could go.
+
+What changed in the control:
+
+- The logic registers the pointer and int_rst on LATCH_LV, a 1.2 V copy of the phase generator's latch edge in the rising gap, instead of at the falling clock edge. The seven 3.3 V pointer latches of `steering` are gone, and the pointer's level shifters drive S_k (OUT) and SB_k (OUTB) themselves, the reset shifter IRST and IRSTB. The logic-side buffers in front of the shifters are left out of the conversion, since the level shifter's own configuration drives it from the kit's buffer at its worst corner. The macro has no steering block any more.
+- The phase generator is written by hand (48 MOS, was 57 from a generator script): two chained long-channel ramp slots, so a skewed corner scales a whole gap, NAND and NOR gates of the clock and the late slot for the phase pairs, a 3 ns strobe pulse, SWAP as one NOR of the bit and the middle slot, and LATCH_LV from an inverter on VDDD.
+- The comparator (23 MOS, was 29) sits in reset except for the strobe pulse, and holds its bit as charge on BS instead of in an SR latch.
+- The level shifters' pull-ups are 0.4/1 um against 10/0.45 um pull-downs (were 0.3/2 and 4/0.45 um), so the core node that now drives SB_k rises in about 2.4 ns and the ratio that flips at sf with a 1.08 V input is kept.
+
+The macro has 379 MOS against 488 (`macro_mos`, counted by the conversion bench from the cells it simulates). Each step was run at tt for 8 cycles (5 counted) beside the deck before it, so that both saw the same load:
+
+| attempt | points | iterations | CPU s | bursts at the rising edge | bursts at the falling edge |
+|---|---|---|---|---|---|
+| circuit before (488 MOS) | 1,310.2 | 4,300.2 | 29.1 to 32.4 | 155 / 220 / 137 | 287 / 173 / 131 |
+| 1: no steering or buffers, first hand-written phase generator, comparator without SR latch (371 MOS) | 1,148.4 | 3,689.1 | 18.6 | 141 / 320 | 200 / 107 / 131 |
+| 2: strobe pulse with the StrongARM in reset, SR latch back (381 MOS) | 1,140.2 | 3,650.6 | 20.8 | 141 / 276 / 111 | 200 / 109 / 131 |
+| 3: faster shifter pull-ups, 3 ns strobe, charge-held bit (379 MOS) | 1,135.6 | 3,677.0 | 19.6 | 143 / 262 / 110 | 189 / 112 / 130 |
+| 3 with the quieter OTA1 (below) | 1,149.8 | 3,715.6 | 24.9, beside `make crossed_corners` | 144 / 261 / 110 | 192 / 111 / 131 |
+
+Bursts are the runs of points closer than 3 ns after each clock edge (`burst_rise_*`, `burst_fall_*`); in attempt 1 the rising middle and closing bursts ran together. The third control at ss_cold and ff_hot took 1,154.0 and 1,109.8 points. A 131-cycle run of attempt 1 at tt (`signoff sim ... conversion`) met every conversion row: mu_error 6.4e-5, model_delta 0, 79.2 uA, min_gap 158.4 ns, OTA excursion 0.197 V, 1,148.8 points and 19.7 CPU s a counted cycle, 44 minutes in all.
+
+The device evaluations a cycle (iterations times MOS) fell to 66 % of the old circuit's, against the 40 % asked for, and the points to 87 %, against 650. Where the rest goes, at tt with the third control: about 260 points in the rising middle burst, in three clusters 2.5 ns apart (the swap, strobe and decision at 167 to 168.5 ns, LATCH_LV's new unit lines and the strobe's end at 170 to 171.5 ns, the old unit's lines at 173 ns), with steps of 17 to 60 ps, and about 190 and 145 at the falling and rising openings (the logic's outputs, CLK_HV and the four-stage chains of each phase pair), against about 75 under ideal phases. The closing bursts and the slow settling cost what they cost under ideal phases. The points target stays open in `signoff/pending` with these three attempts.
+
+What went wrong on the way:
+
+- A StrongARM held with its tail on for the rest of a cycle, as the first attempt had it, flipped on its own in `phase_gen_tran`: at ss_cold 174 ns into a falling gap, with every node at a rail, an accepted 14.3 ns step was followed by a 1.6 ns one that already held the other state, and at tt the same happened 132 ns into a gap when STROBE came straight from the first slot's reader. It is the retry from the last Newton iterate of the tool notes, next to the slot reader's edge. The StrongARM now sits in reset outside the strobe pulse.
+- A NAND SR latch wired straight to the StrongARM's outputs gave a threshold that depended on the last bit: in `comparator_tran` at tt a +1 mV strobe after a 0 decided 0. Equal inverters went back in front of the latch.
+- The NOR SR latch then flipped in every falling gap of `phase_gen_tran` at ss_cold_bcs (20 sequence errors), after accepted steps of 13 to 24 ns with its inputs steady, while the same deck with a 10 ns tmax had none. Either state of a latch solves the circuit, so a diverged iterate can land in the other. BS is now driven only while a decision is up and held as charge otherwise, which has one solution. It costs about 24 points a cycle (1,135.6 against 1,112.2 with the latch and the other changes of attempt 3). At ff and 60 °C the held level stays within 0.12 V of its rail over a whole cycle (a hand run of the comparator with a 25 fF load).
+- A 6 x 6 um capacitor on the strobe's pulse timer made the pulse 24 ns at tt and split the rising middle burst in two. It was removed.
+- Faster drivers for the late phase pair (1.3/0.65 instead of 0.7/0.35 um) cut the early lead from 1.9 to 1.2 ns at ff_hot, and the tt conversion then stopped with "timestep too small" at 125.001 us in QR, with or without the charge-held bit. They were put back.
+- In `phase_gen_tran`, indexing a vector named through a `foreach` variable gave "RHS invalid"; the line is copied into a plain vector first.
+- The stock flow first took the latch clock as a clock at 0 ns with 100 to 250 ns of source latency, paired the rising clk edge that releases the reset with the same cycle's latch edge, reported a -249.8 ns removal miss on 27 endpoints and stopped at clock-tree build with "Max buffer count reached" after 141 hold buffers. The latch clock now has its 100 ns offset in its waveform and 150 ns of late source latency: 0 violations, setup 98.44 ns and hold 0.189 ns.
+- The planted fault `logic_no_clear_between_conversions` no longer applied after the RTL change, because its context held the removed `assign int_rst`. It was made again against the new RTL and still fails `logic_failures`.
+
+## Logic reset check
+
+The logic bench counted unknown outputs only while rst_n was high, from one falling edge after the release, so an output flop without a reset had been loaded before it was ever counted. The bench now also checks every output 3 ns after rst_n falls, at power-up with the clock held, in mid-conversion with the clock stopped and with the clock running, and after every clock edge and latch pulse during reset, against its reset value. The planted fault `logic_frame_without_reset` (frame without its reset) reads 3 unknown outputs and 2 failures, and the design 0 and 0.
+
+## Model agreement and noise
+
+The conversion is now a command bench (`tobel/conversion_bench.py`). It runs the model's block runs of the same corner at the nominal sample first, then `benches/conversion.sp` as it stands on the corner's header and cells, and prints `model_delta`, the transistors' decoded 128-cycle ratio against the model's ratio at the corner's temperature through the loop with the measured α, OTA gains, OTA2 offset and comparator offset. The old figure, the ideal loop on the run's own VBE and ΔVBE, is printed as `ideal_delta`. A deck's post could not do this, because signoff gives it no header. At the nominal sample the model's non-idealities leave the 128 bits of the ideal loop unchanged (μ 0.437028 at tt, 0.395663 at ss_cold, 0.487406 at ff_hot), so the row compares the model's DC sweep with the conversion's own front end. A model whose α is 0.5 % off moves that ratio by 1.18e-3, and an OTA2 offset of 5.1 mV by 1.42e-3 (`tests/test_model_agreement.py`).
+
+The noise estimate now takes OTA1 and OTA2 from `.noise` of each in its φ1 and φ2 configurations with the integrators' loads (switches as wires, their noise being the kT/C term), and carries integrator 2's kT/C. Both kit switches, fully on into 1 pF, give kT/C within 0.4 %. With OTA1 as it was, the estimate rose from 15.3 to 25.5 mK at tt (23.4 at ss_cold, 27.9 at ff_hot), 20.3 mK of it from OTA1, whose NMOS sinks gave 46 % of its noise, the pair 25 % and the loads 13 %.
+
+OTA1 was then made quieter within its current (`model_nominal`, noise_mk at tt, ss_cold and ff_hot, OTA1's share in brackets):
+
+| attempt | change | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | OTA1 as it was | 25.46 (20.34) | 23.41 (18.47) | 27.91 (22.62) |
+| 1 | pair 40/1 um on a 20 uA tail, 2 uA loads, plain 12 uA sinks | about 21.1, a hand estimate | | |
+| 2 | sinks on 0.2 V of rppd, pair 100/0.5 um | 19.56 (12.19) | no operating point | 21.21 (13.50) |
+| 3 | loads 4 uA, sinks 14 uA | 20.02 (12.91) | 18.57 (11.75) | 21.72 (14.30) |
+| 4 | pair 160/0.5 um | 19.79 (12.55) | 18.38 (11.44) | 21.45 (13.89) |
+| 5 | pair 240/1 um (kept) | 19.66 (12.34) | 18.27 (11.28) | 21.28 (13.61) |
+| 5, each OTA on its own bias source | the same OTA1 | 19.27 (11.72) | 17.93 (10.70) | 20.85 (12.94) |
+
+The pair now runs in weak inversion (gm/I about 20 /V against 8) on a 20 uA tail, and each sink sits on 14 kOhm of rppd, so it adds little more than the resistor's noise. OTA1 draws 33.4 uA at tt (35.5 before), its DC gain is 86.5 dB or more and its loop margins 84.9 deg or more at the locked corners (83.8 deg at ss_cold_bcs). With only 2 uA loads (attempt 2) the OTA's operating point in the model's gain circuit failed at ss_cold with a singular matrix in a sink, because the cascodes then carried a small difference of two large currents; 4 uA loads and 14 uA sinks cured it. The 160/0.5 um pair of attempt 4 integrated the summing nodes' switch charge open loop in the gaps, and `integrator_tran` showed OTA1's output 0.249 V from VCM at ff_hot (0.117 V before). A 1 um length brought it back to 0.165 V.
+
+The model's noise circuit had put both copies of each OTA (its φ1 and φ2 configurations) on one bias source, so each ran at half its current. Each now has its own, which gives the last row above. The stretch row still misses at ff_hot by 0.85 mK, where integrator 1's kT/C (14.4 mK) and OTA1 (12.9 mK) both fall as 1/C, so capacitors about 16 % larger would close it. That is left open in `signoff/pending`.
+
+The planted fault `vbe_cap_size` is now judged by `temperature_error_nominal` (the `model_nominal` bench, the nominal sample at each corner, 15 to 20 s a run): 7.79 °C at every corner against 0.080 °C, where it reran 60 model samples before. A model sample takes about 17.5 CPU s alone with the noise circuit, against 13.5 s before and the 20 s of the budget.
+
+OTA2's offset: over the 20 tt seeds of the model bench it has σ 0.60 mV, and 1.62 mV at seed 11, where the model loop moves μ by -4.72e-4 at 128 cycles. The charge count gives -0.278·Vos = -4.52e-4, and a separate ideal loop with the same charge per cycle -4.72e-4. Its budget line is raised from 2e-4 to 5e-4 of μ at 128 cycles rather than adding correlated double sampling to integrator 2, which would cost switches and device evaluations that the conversion cannot afford now. The 128-cycle budget then adds to 12.2e-4 against 1.5e-3 at tt. The measured conversion errors of 0.6e-4 to 1.6e-4 with the worst seed's 4.9e-4 stay under 6.5e-4. Each sample's offset is in the model, and at 800 cycles it is worth 8.4e-5 in μ, about 0.06 °C before trim and mostly removed by the trim.

@@ -43,7 +43,7 @@ A swap first pulls the node that is about to rise down by up to 15 mV, which is 
 
 ## Level shifter
 
-Every 1.2 V control line that enters the macro goes through one `level_shifter`: the seven pointer lines, the integrator reset and the clock. A cross-coupled pair of long 0.3 × 2 µm PMOS pull-ups sits against 4 × 0.45 µm NMOS pull-downs, with an hv inverter on VDDD for the input's complement and one inverter on the core node. The sizes come from the hardest case for the flip, sf at 3.6 V with a 1.08 V input at 0 °C, where the pull-downs see a weak gate and the pull-ups are strong. It draws no static current and has 8 MOS.
+Every 1.2 V control line that enters the macro goes through one `level_shifter`: the seven pointer lines, the integrator reset and the clock. A cross-coupled pair of 0.4 × 1 µm PMOS pull-ups sits against 10 × 0.45 µm NMOS pull-downs (two fingers), with an hv inverter on VDDD for the input's complement and one inverter on the core node. The ratio comes from the hardest case for the flip, sf at 3.6 V with a 1.08 V input at 0 °C, where the pull-downs see a weak gate and the pull-ups are strong. It draws no static current and has 8 MOS.
 
 The shifters drive their lines themselves. OUT is the inverter's output and OUTB the core node, so each shifter gives a line and its complement without a further gate:
 
@@ -55,9 +55,9 @@ The shifters drive their lines themselves. OUT is the inverter's output and OUTB
 
 The logic registers ptr and int_rst on the latch pulse in the rising gap, so S, SB, IRST and IRSTB move there, a few nanoseconds after the pulse. On the chip each output leaves the logic from a kit cell, so `level_shifter_tran` drives each shifter from a `sg13g2_buf_1` through 5 fF of wire. The conversion deck leaves those drivers out and feeds the shifters straight from the co-simulated logic.
 
-OUTB rises through one 0.3 × 2 µm pull-up alone, so it is the slow edge. When IN falls, OUTB climbs in 6 to 10 ns (10 to 90 %) on SB and 12 to 19 ns on IRSTB, and OUT falls once OUTB has passed the inverter's threshold. When IN rises, the 4 µm pull-down takes OUTB down within 2 ns and OUT follows within a nanosecond. A wider pull-up would shorten the rise but would fight the pull-down at the sf corner, and no delay exceeds 11 ns against the 20 ns limit, so the sizes were kept.
+OUTB rises through one pull-up alone, so it is the slower edge: about 3 ns from 10 to 90 % on SB_k at tt and 3.4 ns at ss_cold, and OUT falls once OUTB has passed the inverter's threshold. When IN rises, the pull-down takes OUTB down within 0.6 ns and OUT follows within a nanosecond. The pull-ups were 0.3 × 2 µm against 4 × 0.45 µm before, and SB_k then rose in 6 to 10 ns and IRSTB in 12 to 19 ns, which kept the conversion's step short for longer after each pointer change. Both sides grew together, so the ratio that flips at sf is kept.
 
-On the pointer lines this gives a short overlap as the pointer leaves source k (SB_k is on before S_k is off) and a shorter gap as it arrives. With the switch gates counted as on above 1.3 V (the buses sit near 0.7 V), the overlap is 0.9 to 1.4 ns and the gap 0.02 to 0.22 ns at tt, ss_cold, ff_hot and sf_cold. During the overlap the source feeds both buses through two 0.5 µm switches, and during the gap its drain rises slightly, both far inside the gap and long before the integrators' banks close again.
+On the pointer lines this gives a short overlap as the pointer leaves source k (SB_k is on before S_k is off) and a shorter gap as it arrives. With the switch gates counted as on above 1.3 V (the buses sit near 0.7 V), the overlap is 0.57 to 0.69 ns and the gap 0.07 to 0.18 ns at tt, ss_cold and ff_hot. During the overlap the source feeds both buses through two 0.5 µm switches, and during the gap its drain rises slightly, both far inside the gap and long before the integrators' banks close again.
 
 | port | level | meaning |
 |---|---|---|
@@ -106,24 +106,18 @@ An earlier schematic, with one 2/10 µm device a unit and wire estimates, from `
 | ss_cold | 0.356 | 0.341 | 105 | 110 |
 | ff_hot | 0.309 | 0.315 | 101 | 105 |
 
-`level_shifter_tran` drives one shifter of each kind from its own kit buffer and prints every delay from the buffer's output at half swing, and the edges from 10 to 90 %. The tt, ss_cold and ff_hot rows are from `signoff sim` of the project configuration, sf_cold (sf, 3.6 V, VDDD 1.08 V, 0 °C) from `signoff run signoff/level_shifter.toml`, and fs_lv_hot (fs, 3.0 V, VDDD 1.32 V, 60 °C) from `signoff sim` of `benches/crossed_corners.toml`, the slowest corner found for the pull-up. All in ns.
+`level_shifter_tran` drives one shifter of each kind (S and SB, IRST and IRSTB, CLK_HV) from its own kit buffer and prints every delay from the buffer's output at half swing. The table gives the range over the three kinds of line, in ns, from `signoff sim` of the project configuration at tt, ss_cold and ff_hot and of `benches/crossed_corners.toml` at the crossed corners (`make crossed_corners`), all on the sizes above. The sf_cold corner of the shifter's own configuration is the sf_hv_cold corner here.
 
-| corner | line | IN↑ to OUT↑ | IN↓ to OUT↓ | IN↑ to OUTB↓ | IN↓ to OUTB↑ | OUT rise, fall | OUTB rise, fall |
-|---|---|---|---|---|---|---|---|
-| tt | S, SB | 0.55 | 4.90 | 0.34 | 4.70 | 0.27, 1.31 | 7.49, 0.49 |
-| tt | IRST, IRSTB | 1.02 | 8.70 | 0.58 | 8.18 | 0.59, 2.62 | 14.42, 0.92 |
-| tt | CLK_HV | 0.41 | 2.82 | 0.18 | 2.41 | 0.39, 0.97 | 3.00, 0.21 |
-| ss_cold | S, SB | 0.94 | 6.02 | 0.61 | 5.76 | 0.41, 1.30 | 8.19, 0.96 |
-| ss_cold | IRST, IRSTB | 1.76 | 10.34 | 1.07 | 9.70 | 0.88, 2.65 | 15.97, 1.79 |
-| ss_cold | CLK_HV | 0.63 | 3.65 | 0.31 | 3.19 | 0.51, 0.99 | 3.20, 0.39 |
-| ff_hot | S, SB | 0.39 | 4.46 | 0.24 | 4.27 | 0.21, 1.38 | 7.21, 0.34 |
-| ff_hot | IRST, IRSTB | 0.73 | 8.00 | 0.40 | 7.50 | 0.46, 2.70 | 13.75, 0.64 |
-| ff_hot | CLK_HV | 0.31 | 2.49 | 0.12 | 2.11 | 0.33, 0.97 | 2.94, 0.15 |
-| sf_cold | S, SB | 0.83 | 4.37 | 0.59 | 4.08 | 0.36, 1.12 | 6.05, 0.99 |
-| sf_cold | IRST, IRSTB | 1.55 | 7.50 | 1.04 | 6.83 | 0.75, 2.24 | 11.61, 1.81 |
-| sf_cold | CLK_HV | 0.53 | 2.68 | 0.28 | 2.28 | 0.37, 0.84 | 2.45, 0.41 |
-| fs_lv_hot | S, SB | 0.43 | 5.99 | 0.24 | 5.90 | 0.27, 1.60 | 9.63, 0.31 |
-| fs_lv_hot | IRST, IRSTB | 0.82 | 10.84 | 0.39 | 10.48 | 0.61, 3.18 | 18.60, 0.59 |
-| fs_lv_hot | CLK_HV | 0.39 | 3.29 | 0.13 | 2.86 | 0.47, 1.15 | 3.80, 0.15 |
+| corner | IN↑ to OUT↑ | IN↓ to OUT↓ | IN↓ to OUTB↑ | IN↑ to OUTB↓ |
+|---|---|---|---|---|
+| tt | 0.36 to 0.65 | 1.88 to 4.34 | 1.56 to 3.81 | 0.15 to 0.33 |
+| ss_cold | 0.55 to 1.09 | 2.96 to 5.82 | 2.59 to 5.18 | 0.26 to 0.60 |
+| ff_hot | 0.27 to 0.47 | 1.48 to 3.72 | 1.18 to 3.23 | 0.10 to 0.22 |
+| sf_hv_cold | 0.43 to 0.91 | 2.04 to 4.06 | 1.74 to 3.51 | 0.22 to 0.55 |
+| fs_lv_hot | 0.33 to 0.57 | 1.97 to 5.11 | 1.62 to 4.57 | 0.11 to 0.24 |
+| ss_hv_hot | 0.59 to 1.22 | 2.82 to 5.63 | 2.45 to 4.99 | 0.29 to 0.71 |
+| ff_lv_cold | 0.24 to 0.42 | 1.46 to 3.73 | 1.17 to 3.27 | 0.08 to 0.18 |
+| ss_cold_bcs | 0.55 to 1.09 | 2.96 to 5.82 | 2.59 to 5.18 | 0.26 to 0.60 |
+| ff_hot_wcs | 0.27 to 0.47 | 1.48 to 3.72 | 1.18 to 3.23 | 0.10 to 0.22 |
 
-Every shifter flips at every corner above (`flips = 1`). The overlap of S_k and SB_k above 1.3 V is 1.16 ns at tt, 0.93 ns at ss_cold, 1.37 ns at ff_hot and 1.28 ns at sf_cold, and the gap below it 0.11, 0.22, 0.07 and 0.02 ns. The CLK_HV load is the three gates on the present `phase_gen` input (PMOS 2, 2 and 4 µm, NMOS 1, 2 and 1 µm).
+Every shifter flips at every corner (`flips = 1`), and the slowest delay, 5.8 ns, leaves most of the 20 ns limit. The CLK_HV load is the gates on the phase generator's input.
