@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from tobel import spiceout
 from tobel.spiceout import SpiceOutputError, read_values, read_wrdata
 
 GOOD = """ time            v(a)            b
@@ -46,3 +47,15 @@ def test_values_from_a_log():
     assert read_values(text, ["vbe_0"]) == {"vbe_0": 0.72}
     with pytest.raises(SpiceOutputError):
         read_values(text, ["noise"])
+
+
+def test_figures_are_printed(capsys):
+    assert spiceout.print_figures({"mu_error": 6.4e-5, "macro_mos": 379}, "bench") == 0
+    assert capsys.readouterr().out.splitlines() == ["mu_error = 6.4e-05", "macro_mos = 379"]
+
+
+def test_a_figure_that_is_not_finite_fails(capsys):
+    assert spiceout.print_figures({"mu_error": 6.4e-5, "model_delta": float("nan")}, "bench") == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "model_delta" in captured.err

@@ -1,6 +1,5 @@
 """The conversion bench: the whole circuit at transistor level, and the model of the same corner beside it."""
 
-import math
 import os
 import re
 import shutil
@@ -9,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import conversion_post, devices, model, model_blocks
-from .spiceout import SpiceOutputError, read_wrdata
+from .spiceout import SpiceOutputError, print_figures, read_wrdata
 
 DECK = Path("benches") / "conversion.sp"
 RUN_DECK = "conversion.sp"
@@ -127,13 +126,7 @@ def main():
         print(f"error: conversion bench: {error}", file=sys.stderr)
         return 1
     found["model_alpha"] = parameters.alpha
-    bad = [name for name, value in found.items() if not math.isfinite(value)]
-    if bad:
-        print(f"error: conversion bench: no finite value for {', '.join(bad)}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(found, "conversion bench")
 
 
 if __name__ == "__main__":

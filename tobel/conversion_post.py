@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decode, model, reading, waveform
-from .spiceout import SpiceOutputError, read_wrdata
+from .spiceout import SpiceOutputError, print_figures, read_wrdata
 from .worst import worst
 
 CYCLES = 128
@@ -230,9 +230,7 @@ def main():
     except (KeyError, ValueError, SpiceOutputError) as error:
         print(f"error: conversion figures: {error}", file=sys.stderr)
         return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(found, "conversion figures")
 
 
 if __name__ == "__main__":

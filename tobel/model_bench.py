@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import model, model_blocks
-from .spiceout import SpiceOutputError
+from .spiceout import SpiceOutputError, print_figures
 
 CURVE_FILE = "model_curve.csv"
 CURVE_COLUMNS = ("temperature_c", "error_before_trim_c", "error_after_trim_c")
@@ -46,15 +46,9 @@ def main(argv=None):
     except (OSError, ValueError, SpiceOutputError) as error:
         print(f"error: model bench: {error}", file=sys.stderr)
         return 1
-    bad = [name for name, value in figures.items() if not math.isfinite(value)]
-    if bad:
-        print(f"error: model bench: no finite value for {', '.join(bad)}", file=sys.stderr)
-        return 1
-
-    write_curve(folder / CURVE_FILE, curve)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if all(math.isfinite(value) for value in figures.values()):
+        write_curve(folder / CURVE_FILE, curve)
+    return print_figures(figures, "model bench")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -56,3 +57,17 @@ def read_values(text, wanted=()):
     if missing:
         raise SpiceOutputError(f"no value printed for {', '.join(missing)}")
     return found
+
+
+def print_figures(found, bench):
+    """Print a bench's figures as 'name = number' lines, or an error if one is not finite.
+
+    Returns the exit status: 0 when every figure was printed, 1 otherwise.
+    """
+    bad = [name for name, value in found.items() if not math.isfinite(value)]
+    if bad:
+        print(f"error: {bench}: no finite value for {', '.join(bad)}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
