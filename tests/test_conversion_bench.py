@@ -46,7 +46,7 @@ def test_a_deck_not_of_this_form_fails(tmp_path, deck):
 def environment(monkeypatch, tmp_path, **changes):
     header, cells, _ = files(tmp_path)
     values = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(cells),
-              "SIGNOFF_VDDD": "1.08", "SIGNOFF_TEMP": "0", "SIGNOFF_SEED": ""} | changes
+              "SIGNOFF_VDD": "3.0", "SIGNOFF_VDDD": "1.08", "SIGNOFF_TEMP": "0", "SIGNOFF_SEED": ""} | changes
     for name, value in values.items():
         if value is None:
             monkeypatch.delenv(name, raising=False)

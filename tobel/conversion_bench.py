@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import conversion_post, devices, model, model_blocks
-from .spiceout import SpiceOutputError, print_figures, read_wrdata
+from .spiceout import SpiceOutputError, print_figures
 
 DECK = Path("benches") / "conversion.sp"
 RUN_DECK = "conversion.sp"
@@ -86,6 +86,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
         vddd = float(os.environ["SIGNOFF_VDDD"])
         temperature = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
@@ -112,20 +113,17 @@ def main():
     except (OSError, ValueError, SpiceOutputError) as error:
         print(f"error: conversion bench: {error}", file=sys.stderr)
         return 1
-    print(f"macro_mos = {macro_mos}")
 
-    # the transistors' figures, as the conversion's post prints them
-    status = conversion_post.main()
-    if status != 0 or short:
-        return status
-
+    # the transistors' figures, then the model's against the same waveforms
     try:
-        data = read_wrdata(folder / "conversion.dat", conversion_post.COLUMNS)
-        found = conversion_post.model_figures(data, vddd, mu_model)
+        found, data = conversion_post.run_figures(folder, vdd, vddd, short)
+        found = {"macro_mos": macro_mos} | found
+        if not short:
+            found |= conversion_post.model_figures(data, vddd, mu_model)
+            found["model_alpha"] = parameters.alpha
     except (OSError, ValueError, SpiceOutputError) as error:
         print(f"error: conversion bench: {error}", file=sys.stderr)
         return 1
-    found["model_alpha"] = parameters.alpha
     return print_figures(found, "conversion bench")
 
 

@@ -210,23 +210,30 @@ def figures(data, vdd, vddd, cycles=CYCLES):
     }
 
 
+def run_figures(folder, vdd, vddd, short=False):
+    """The figures of the run in folder, and its waveforms.
+
+    A short run, asked for while designing, gives its cost and swing only, no 128-cycle figures.
+    """
+    data, resources = read_run(folder)
+    if short:
+        _, starts, ends = held_windows(data, vddd)
+        found = {"counted_cycles": ends.size} | cost(data, starts, ends, resources)
+        found |= burst_figures(data, vddd, starts, ends)
+        found["ota_excursion_v"] = excursion(data, starts[0], ends[-1])
+        print(f"note: a run of {ends.size} counted cycles gives no 128-cycle figures", file=sys.stderr)
+    else:
+        _, starts, ends = bits_and_windows(data, vddd, CYCLES)
+        found = figures(data, vdd, vddd) | cost(data, starts, ends, resources)
+        found |= burst_figures(data, vddd, starts, ends)
+    return found, data
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
-        data, resources = read_run(folder)
-        if "SIGNOFF_CYCLES" in os.environ:
-            # A shorter run asked for while designing: cost and swing only, no 128-cycle figures.
-            _, starts, ends = held_windows(data, vddd)
-            cycles = ends.size
-            found = {"counted_cycles": cycles} | cost(data, starts, ends, resources)
-            found |= burst_figures(data, vddd, starts, ends)
-            found["ota_excursion_v"] = excursion(data, starts[0], ends[-1])
-            print(f"note: a run of {cycles} counted cycles gives no 128-cycle figures", file=sys.stderr)
-        else:
-            _, starts, ends = bits_and_windows(data, vddd, CYCLES)
-            found = figures(data, vdd, vddd) | cost(data, starts, ends, resources)
-            found |= burst_figures(data, vddd, starts, ends)
+        found, _ = run_figures(folder, vdd, vddd, "SIGNOFF_CYCLES" in os.environ)
     except (KeyError, ValueError, SpiceOutputError) as error:
         print(f"error: conversion figures: {error}", file=sys.stderr)
         return 1

@@ -3,11 +3,11 @@
 Tobel-Therm is a BJT temperature-sensor IP for a wearable patch SoC on IHP SG13G2. It is meant to read skin and die temperature to ±1.0 °C from 0 to 60 °C after a one-point trim, on a 3.0 to 3.6 V analog supply and a 1.2 V logic supply. Two diode-connected npn13G2 transistors carry one and six units of a PTAT current from seven cascoded PMOS unit sources. A second-order incremental delta-sigma modulator balances packets of αΔVBE against packets of VBE, so the mean of its bitstream is μ = αΔVBE / (VBE + αΔVBE), and the reading is T = A·μ + B. Dynamic element matching hands the unit role to each of the seven sources in turn, which leaves only a second-order residue of their mismatch in the averaged ΔVBE.
 
 ```
- clk 8 kHz ─► tobel_therm_ctrl (1.2 V) ─ptr[6:0], int_rst─► buffers, level shifters ─► steering ─S, SB─► front_end ─VL, VR, EL─┐
-              ▲  │ bs_out, frame                                                        ▲ VBP, VBPC  ▲ SWAP             │
-              │  ▼                                                       bias ──────────┘ IB1, IB2, VCM                   ▼
-              └────────── comparator ◄── integrator2 ◄── integrator1 ◄─────────────────────────────── input banks ◄─────┘
-                  (BS_LV)     ▲ phase_gen (P1, P2, early phases, STROBE, LATCH, SWAP, BSQ, IRST) from the shifted clock
+ clk 8 kHz ─► control logic (1.2 V) ─ptr[6:0], int_rst─► level shifters ─S, SB─► front end ─VL, VR, EL─┐
+              ▲       ▲      │                                         ▲ VBP, VBPC  ▲ SWAP             │
+        BS_LV │       │      └─► bs_out, frame           bias ─────────┘ IB1, IB2, VCM                  ▼
+              │       └─ LATCH_LV ── phase generator (φ1, φ2, strobe, swap) from the shifted clock  input banks
+              └─ comparator ◄── integrator 2 ◄── integrator 1 ◄───────────────────────────────────────┘
 ```
 
 The analog blocks are hand-written SPICE subcircuits in sg13_hv MOS, one block a file in `circuits/`, with the reason for each size beside the device. The front end, whose matching makes the sensor, is also drawn: `layout/front_end.py` places and wires it from the kit's PCells with its unit sources in common centroid, and every bench simulates its extracted netlist. The control logic is SystemVerilog in `rtl/`. The design and each block are described in `doc/blocks/`, the review of the plan in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/design_notes.md`.

@@ -3,11 +3,11 @@
 Tobel-Therm is a temperature-sensor macro for IHP SG13G2. It reads die temperature from 0 to 60 °C to within ±1.0 °C after a one-point trim at 37 °C, from a 3.0 to 3.6 V analog supply and a 1.2 V logic supply, and delivers a bitstream that the SoC decodes. Two diode-connected npn13G2 transistors carry one and six units of a PTAT current from seven cascoded PMOS unit sources, and a second-order incremental delta-sigma modulator digitises μ = αΔVBE / (VBE + αΔVBE) with α = 10. Dynamic element matching hands the unit role to each of the seven sources in turn, so their mismatch leaves only a second-order residue in ΔVBE. A conversion takes 801 cycles of the 8 kHz clock, about 100 ms.
 
 ```
- clk 8 kHz ─► control logic (1.2 V) ─ptr[6:0], int_rst─► level shifters ─► steering ─► front end ─VL, VR, EL─┐
-              ▲  │ bs_out, frame                                                 ▲ VBP, VBPC              │
-              │  ▼                                               bias ───────────┘ IB1, IB2, VCM          ▼
-              └────────── comparator ◄── integrator 2 ◄── integrator 1 ◄───────────────────── input banks ◄┘
-                               ▲ phase generator (φ1, φ2, strobe, latch, swap) from the shifted clock
+ clk 8 kHz ─► control logic (1.2 V) ─ptr[6:0], int_rst─► level shifters ─S, SB─► front end ─VL, VR, EL─┐
+              ▲       ▲      │                                         ▲ VBP, VBPC  ▲ SWAP             │
+        BS_LV │       │      └─► bs_out, frame           bias ─────────┘ IB1, IB2, VCM                  ▼
+              │       └─ LATCH_LV ── phase generator (φ1, φ2, strobe, swap) from the shifted clock  input banks
+              └─ comparator ◄── integrator 2 ◄── integrator 1 ◄───────────────────────────────────────┘
 ```
 
 ## Pins
@@ -72,12 +72,12 @@ The DEM residue stays below 0.7 µV where a fixed unit source would leave about 
 
 ## Layout
 
-The front end is drawn (`layout/front_end.py`): the unit sources in a common-centroid array with dummies (gate poly and diffusion without a transistor) and an n-tap ring, the steering switches and crossbar beside it, and the npn13G2 pair at the bottom. It passes the kit's DRC and LVS. The other analog blocks are schematics, and the control logic goes through the kit's stock OpenROAD flow on its own.
+The front end is drawn (`layout/front_end.py`): the unit sources in a common-centroid array with dummies (gate poly and diffusion without a transistor) and an n-tap ring, the bus switches and the crossbar beside it, and the npn13G2 pair at the bottom. It passes the kit's DRC and LVS. The other analog blocks are schematics, and the control logic goes through the kit's stock OpenROAD flow on its own.
 
 ![Front end layout, 209.4 × 26.7 µm](plots/front_end_layout.png)
 
 ## Known limits
 
-- The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the front end's noise comes from `.noise` of the biased front end under the banks' load (1 kHz to 1 GHz) and the switches' from kT/C of integrator 1's capacitors. OTA noise and integrator 2's kT/C are not counted.
+- The noise figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so the front end's and both OTAs' noise comes from `.noise` (the OTAs in both phase configurations with their loads, 1 kHz to 1 GHz) and the switches' from kT/C of both integrators' capacitors.
 - The routed control logic has no metal fill. The flow's own DRC reports only density and fill rules on it, and no row of this IP judges them.
 - The figures cover 0 to 60 °C only.
