@@ -66,7 +66,7 @@ cwlatch latch_lv 0 20f  ; with one logic input
 cwbslv bs_lv 0 10f
 
 * The CMFB nodes have no DC path, so the run starts from their settled levels.
-.ic v(xint1.xota.vctl)=0.8 v(xint2.xota.vctl)=0.8 v(w1p)=1.2 v(w1n)=1.2 v(w2p)=1.2 v(w2n)=1.2
+.ic v(xint1.xota.vctl)=0.9 v(xint2.xota.vctl)=0.8 v(w1p)=1.2 v(w1n)=1.2 v(w2p)=1.2 v(w2n)=1.2
 
 * the conversion's settings: no XSPICE device here, so trtol is set to the conversion's 1
 .control

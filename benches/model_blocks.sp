@@ -348,9 +348,12 @@ circbyline xlh2 bsl bs 0 0 sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
 circbyline xll1 bsll bs_lv vddd vddd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1
 circbyline xll2 bsll bs_lv 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1
 circbyline cbs bs 0 10f
+circbyline .ic v(bs)=0
 circbyline .end
-* The comparator sits on an OTA2 stand-in at VCM, with the strobe load of the macro. The SR
-* latch starts from an arbitrary state, so only the bit after the strobe is read.
+* The comparator sits on an OTA2 stand-in at VCM, with the strobe load of the macro. BS holds
+* the last bit as charge while the StrongARM is in reset, so it has no DC path in the operating
+* point, which failed at ss_cold for one mismatch sample in 60. The operating point therefore
+* starts it at 0, and only the bit after the strobe is read.
 option reltol=1e-4 vntol=1e-6 noinit
 save bs vdda
 
