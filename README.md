@@ -10,55 +10,55 @@ Tobel-Therm is a BJT temperature-sensor IP for a wearable patch SoC on IHP SG13G
               └─ comparator ◄── integrator 2 ◄── integrator 1 ◄───────────────────────────────────────┘
 ```
 
-The analog blocks are hand-written SPICE subcircuits in sg13_hv MOS, one block a file in `circuits/`, with the reason for each size beside the device. The front end, whose matching makes the sensor, is also drawn: `layout/front_end.py` places and wires it from the kit's PCells with its unit sources in common centroid, and every bench simulates its extracted netlist. The control logic is SystemVerilog in `rtl/`. The design and each block are described in `doc/blocks/`, the review of the plan in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/design_notes.md`.
+The analog blocks are hand-written SPICE subcircuits in sg13_hv MOS, one block a file in `circuits/`, with the reason for each size beside the device. The front end, whose matching makes the sensor, is also drawn: `layout/front_end.py` places and wires it from the kit's PCells with its unit sources in common centroid, and every bench simulates its extracted netlist. The control logic is SystemVerilog in `rtl/`. It takes the pointer and int_rst on LATCH_LV, the phase generator's latch edge brought down to 1.2 V, and the level shifters drive the front end's switch lines and the integrators' reset themselves. The design and each block are described in `doc/blocks/`, the reviews of the plan and of the circuit in `doc/design_review.rst`, and every design failure with its cause and fix in `doc/design_notes.md`.
 
 ## Status
 
-The whole circuit runs its 128-cycle conversion at transistor level, with the logic co-simulated, at the three locked corners, and meets both conversion rows, the supply current and the project's rows on its timing margin, amplifier swing and cost. Every block also meets its rows at six crossed corners, and its budget line in 20-seed mismatch runs except OTA2's offset, which a recount of its charge puts just over its line (`doc/design_notes.md`). The front end is drawn, passes the kit's DRC and LVS, and meets the DEM row on its extracted netlist at every corner (`signoff/front_end.toml` ends SIGNOFF PASS). The model of errors and noise, fed by block simulations of each mismatch sample, meets the temperature row at every corner and agrees with the transistors, and the control logic routes through the kit's stock OpenROAD flow with positive slack. `doc/datasheet.md` is the IP's datasheet. `signoff/pending` lists every open item with its reason (none at present), and CI prints it.
+The whole circuit runs its 128-cycle conversion at transistor level, with the logic co-simulated, at the three locked corners, and meets both conversion rows, the supply current, the model's agreement and the project's rows on timing margin, amplifier swing and device count. The model of errors and noise, fed by block simulations of each mismatch sample, meets the temperature row at every corner, and `model_delta` now compares the transistors with the model's own block runs of the same corner. The front end is drawn, passes the kit's DRC and LVS and meets the DEM row on its extracted netlist. The control logic routes through the kit's stock OpenROAD flow with positive slack. Every block meets its rows at six crossed corners (`make crossed_corners`, 66 of 66 runs). `doc/datasheet.md` is the IP's datasheet.
 
-The conversion is still too slow for CI's 120 minutes on a slow machine. It costs 1,300 to 1,430 time points and 43 to 49 CPU seconds a counted cycle, against the plan's 20 s, and in the last run of `.ci/run` (commit db53a0a) the tt and ss_cold conversions reached the bench's 110-minute time-out, so that run ended SIGNOFF FAIL for the whole circuit with every other row met. `doc/design_notes.md` (Cost of the long runs) records what was cut, what was tried and what is left.
+Open, and listed in `signoff/pending`, which CI prints:
+
+- The conversion costs 1,121 to 1,168 time points a counted cycle against the budget of 650, after three recorded attempts on the control (from 1,310 on the circuit before, `doc/design_notes.md`, Control at a lower cost). So the conversion's time-out is 95 minutes rather than 50, `.ci/run` took 62.6 minutes here rather than 60 and would need at least 114 minutes on two cores rather than 110, and the device evaluations a cycle are 66 % of the circuit before rather than 40 %.
+- The stretch row on conversion noise reads up to 20.95 mK at ff_hot against 20 mK, now that both OTAs' noise is counted, after OTA1 was made quieter.
 
 ## Results
 
-The figures below come from runs of `.ci/run` on a clean clone (`signoff run` on each configuration in `signoff/`), in which every bench that includes the front end simulated its extracted layout and every other block its schematic, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. The DEM rows, the model rows and the ff_hot conversion come from the run of commit db53a0a, whose front-end dummies hold no transistor. In that run the tt and ss_cold conversions did not finish, so their figures come from the run of commit 87a9120, whose dummies were kit transistors with every terminal on VDDA; the ff_hot conversion of both runs agrees within 1e-9 in μ. The run of 87a9120 exited 0 with SIGNOFF PASS for each of `signoff/tobel_therm.toml`, `signoff/front_end.toml` and `signoff/level_shifter.toml`. The run of db53a0a ended SIGNOFF PASS for the front end and the level shifter and SIGNOFF FAIL for the whole circuit on the two unfinished conversions, every planted fault caught. The level shifter's figures come from `signoff run signoff/level_shifter.toml` on commit d85a688, after its OUTB buffer was taken out.
+The figures below come from the run of `.ci/run` on a clean clone of commit 1644b37 (`signoff run` on each configuration in `signoff/`), in which every bench that includes the front end simulated its extracted layout and every other block its schematic, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. Commits after 1644b37 change only documentation.
 
 | row | limit | worst | bench, where | status |
 |---|---|---|---|---|
 | 128-cycle ratio error, typical | ≤ 1.5e-3 | 6.40e-5 | conversion, tt | met |
 | 128-cycle ratio error, every corner | ≤ 2.5e-3 | 1.62e-4 (ff_hot) | conversion | met |
-| supply current at 27 °C | ≤ 160 µA | 79.3 µA | conversion, tt | met |
+| model against transistors, 128-cycle ratio | ≤ 1e-3 | 0 | conversion, against the model's block runs of the same corner at the nominal sample | met |
+| supply current at 27 °C | ≤ 160 µA | 78.4 µA | conversion, tt | met |
 | DEM residue of ΔVBE, 20 seeds | ≤ 20 µV | 0.694 µV (ss_cold, 0 °C, seed 16) | dem on the extracted front end, 0 and 60 °C, `signoff/front_end.toml` | met (extracted layout) |
-| fixed-source ΔVBE spread, 20 seeds (printed beside) | stretch | σ = 123.2 µV (0 °C) and 133.3 µV (60 °C) at tt | dem on the extracted front end, `signoff/front_end.toml` | printed |
+| fixed-source ΔVBE spread, 20 seeds (printed beside) | none | σ = 123.2 µV (0 °C) and 133.3 µV (60 °C) at tt | dem on the extracted front end | printed |
 | front end DRC (kit KLayout deck) | 0 errors | 0 | `signoff/front_end.toml` | met (layout) |
 | front end LVS against `circuits/front_end.spice` | match | match | `signoff/front_end.toml`, with its planted layout fault caught | met (layout) |
-| front end area (front_end_area) | recorded | 5,591.5 µm² (209.4 × 26.7 µm) | `signoff/front_end.toml` | recorded |
+| front end area | recorded | 5,591.5 µm² (209.4 × 26.7 µm) | `signoff/front_end.toml` | recorded |
 | bias loop phase margin | ≥ 55° | 78.1° (ff_hot) | bias_loop | met |
-| bias start-up to 1 % of final current | ≤ 100 µs | 25.7 µs (ss_cold, from the zero-current state) | bias_startup, with its start-up fault caught | met |
-| integrator 1, differential loop margin | ≥ 55° | 100.2° (ss_cold) | ota_loops | met |
-| integrator 1, common-mode loop margin | ≥ 55° | 108.0° (ff_hot) | ota_loops | met |
-| integrator 2, differential loop margin | ≥ 55° | 87.2° (ff_hot) | ota_loops | met |
-| integrator 2, common-mode loop margin | ≥ 55° | 82.5° (ff_hot) | ota_loops | met |
-| smallest margin of a control edge in its gap (project) | ≥ 50 ns | 130.1 ns (ff_hot) | conversion | met |
-| OTA output distance from VCM (project) | ≤ 0.45 V | 0.235 V (ff_hot) | conversion | met |
-| time points a counted cycle (project) | ≤ 1,600 | 1,429 (ss_cold, 87a9120); 1,302.6 at ff_hot in db53a0a | conversion | met |
-| level shifter at sf, 3.6 V from 1.08 V, 0 °C: flips, delays (project) | flips, ≤ 20 ns | 2.57 ns | level_shifter_tran, `signoff/level_shifter.toml` | met |
-| temperature error after trim at 37 °C, 20 seeds | ±1.0 °C (stretch ±0.3 °C) | 0.118 °C (tt, seed 6) | model | met, stretch met |
-| conversion noise, 1σ, estimate | stretch 20 mK | 16.4 mK (ff_hot) | model | stretch met |
-| model against transistors, 128-cycle ratio | ≤ 1e-3 | 0 | conversion's post, the model on the same run's VBE and ΔVBE | met |
-| control logic bench failures | 0 | 0 | logic_bench (RTL in Icarus) | met |
-| outputs unknown after reset | 0 | 0 | logic_bench (RTL in Icarus) | met |
+| bias start-up to 1 % of final current | ≤ 100 µs | 25.7 µs (ss_cold) | bias_startup, with its two start-up faults caught | met |
+| integrator 1, differential and common-mode loop margins | ≥ 55° | 84.8° and 99.3° (ff_hot) | ota_loops | met |
+| integrator 2, differential and common-mode loop margins | ≥ 55° | 87.2° and 82.5° (ff_hot) | ota_loops | met |
+| temperature error after trim at 37 °C, 20 seeds | ±1.0 °C (stretch ±0.3 °C) | 0.119 °C (ss_cold, seed 6) | model | met, stretch met |
+| conversion noise, 1σ, estimate | stretch 20 mK | 20.95 mK (ff_hot, seed 3); 19.4 mK at tt | model | stretch missed at ff_hot, pending |
+| temperature error after trim, nominal sample (project) | ±1.0 °C | 0.081 °C (ss_cold) | model_nominal, with the unit-capacitor fault caught | met |
+| control logic bench failures, outputs unknown after reset | 0 | 0 and 0 | logic_bench (RTL in Icarus), with both logic faults caught | met |
 | routing violations of the logic | 0 | 0 | logic_flow, stock flow | met |
-| worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 37,497.5 ns (slow), 0.226 ns (fast) | logic_flow | met |
-
-The model's rows come from the `model` bench of the run of db53a0a, 20 samples at each corner, with the planted fault `vbe_cap_size` reading 7.74 to 7.82 °C. `doc/datasheet.md` gives every row with its least, typical and greatest value. The DEM rows' figures come from the extracted layout: `signoff run signoff/front_end.toml` in the run of db53a0a (SIGNOFF PASS), which simulates the netlist that `signoff` extracts from build/gds/front_end.gds with capacitance only. The conversion rows moved a little when the front end was drawn (1.3e-6 to 6.4e-5 at tt, 1.21e-4 to 1.62e-4 at ff_hot, 1.50e-4 to 6.6e-5 at ss_cold); doc/design_notes.md says why.
+| worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | 98.44 ns (setup), 0.189 ns (hold) | logic_flow | met |
+| smallest margin of a control edge in its gap (project) | ≥ 50 ns | 134.9 ns (ff_hot) | conversion | met |
+| OTA output distance from VCM (project) | ≤ 0.45 V | 0.206 V (ff_hot) | conversion | met |
+| MOS of the macro (project) | ≤ 400 | 379 | conversion | met |
+| time points a counted cycle (project) | ≤ 1,200 | 1,168.3 (ss_cold) | conversion | met |
+| time points a counted cycle, budget (project) | ≤ 650 | 1,168.3 (ss_cold) | conversion | missed, pending |
 
 The conversion at each corner, before trim:
 
-| corner | μ decoded | μ from DC VBE, ΔVBE | reading before trim | supply | time points a cycle | CPU s a cycle |
-|---|---|---|---|---|---|---|
-| tt, 27 °C | 0.437028 | 0.436964 | 27.02 °C | 79.3 µA | 1,423 | 44.5 |
-| ss_cold, 0 °C | 0.395663 | 0.395596 | −1.10 °C | 65.3 µA | 1,429 | 46.0 |
-| ff_hot, 60 °C | 0.487406 | 0.487244 | 61.27 °C | 97.9 µA | 1,395 (1,302.6 in db53a0a) | 43.2 (49.3 in db53a0a) |
+| corner | μ decoded | μ from DC VBE, ΔVBE | reading before trim | supply | time points a cycle | Newton iterations a cycle | CPU s a cycle |
+|---|---|---|---|---|---|---|---|
+| tt, 27 °C | 0.437028 | 0.436964 | 27.02 °C | 78.4 µA | 1,148.2 | 3,661 | 22.5 |
+| ss_cold, 0 °C | 0.395663 | 0.395596 | −1.10 °C | 64.6 µA | 1,168.3 | 3,699 | 22.9 |
+| ff_hot, 60 °C | 0.487406 | 0.487244 | 61.27 °C | 96.7 µA | 1,121.0 | 3,569 | 21.8 |
 
 The refit of α for npn13G2 (from `front_end_sweep` at tt) gives α = 10, realised as five unit capacitors a side sampled twice against one, with A = 679.91 K and B = −270.12 °C before trim (refitted on the drawn front end's halves, from A = 679.55 K and B = −270.25 °C). `doc/design_notes.md` records what moved from the reference design.
 
@@ -69,13 +69,14 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and th
 | command | what it does |
 |---|---|
 | `make convert` | the main job: one conversion of the whole circuit at tt, printing the decoded ratio (`mu_decoded`), the ratio from the same run's DC VBE and ΔVBE, the temperature it reads (`temperature_c`, before trim) and the run's cost |
-| `make convert_short CYCLES=8 CORNER=tt` | a few cycles of the same, for time points and CPU seconds a cycle while designing |
-| `make tolerance_check` | the conversion deck over 19 counted cycles at reltol 1e-4 and 2e-4, compared cycle by cycle |
-| `make crossed_corners` | every block bench at the six corners of `benches/crossed_corners.toml`, outside CI |
+| `make convert_short CYCLES=8 CORNER=tt` | a few cycles of the same, for time points, Newton iterations and CPU seconds a counted cycle and the points of each burst at the clock edges while designing |
+| `make tolerance_check` | the conversion deck over 17 counted cycles at reltol 1e-4 and 2e-4, compared cycle by cycle (not run on the present control) |
+| `make crossed_corners` | every block bench at the six corners of `benches/crossed_corners.toml` against the block rows, outside CI; a pass or fail line a run in build/crossed_corners/summary.log, and a failing target when one run fails |
 | `make layout` | draws the front end: build/gds/front_end.gds from `layout/front_end.py` |
 | `make extract` | the front end's extracted netlist, build/extracted/front_end.spice, from `signoff extract` |
 | `make layout_png` | renders doc/plots/front_end_layout.png from the GDS (`layout/plot_layout.py`) |
 | `make model CORNER=tt` | the model bench: block runs of 20 mismatch samples, then the model's conversions, trim and noise (`temp_error_c`, `noise_mk`) |
+| `make model_nominal CORNER=tt` | the same model at the nominal sample alone, with the noise of each source |
 | `make logic_flow` | the control logic through the kit's stock OpenROAD flow, printing routing violations and the worst setup and hold slack |
 | `make datasheet_plots` | renders doc/plots/temperature_error.png and dem_residue.png from the run folders of `make signoff` |
 | `make test` | the tests of the Python measurement code and of the layout scripts' bad input |
@@ -87,18 +88,17 @@ The project needs, on the machine: ngspice 45 with its XSPICE code models and th
 
 ## Bench times
 
-The conversion's times come from the CI runs named above, where the three corners ran at once on an 8-core machine that runs the same deck about 1.7 to 2 times slower than the one of the earlier runs (doc/design_notes.md, Front end layout), and slower again in the run of db53a0a, when the host took 13 % of its CPU time; the others were timed with `signoff sim signoff/tobel_therm.toml BENCH --corner tt` on the earlier machine with three conversions running beside them. CPU seconds of ngspice follow the machine and its load, so the conversion's time points are its figure to compare. The whole `.ci/run` took 7,240 s for 87a9120, 40 s over CI's 120 minutes: 104 minutes for the three conversions and the benches beside them, then 13 minutes for the four planted faults. For db53a0a it took 7,297 s: the conversions at tt and ss_cold stopped at their 110-minute time-out, ff_hot finished in about 107 minutes, and the faults took 561 s.
+The times come from the run of `.ci/run` named above, on this 8-core machine, where signoff ran the configurations one after the other and the benches of each at once. CPU seconds of ngspice follow the machine and its load, so the conversion's time points are its figure to compare. The whole `.ci/run` of 1644b37 took 3,756 s (62.6 minutes): about 3 minutes for the tests and the front end's and level shifter's configurations, 51 minutes for the whole circuit's benches with the three conversions side by side, and 9 minutes for its six planted faults. It used 13,658 CPU seconds, so a two-core machine would need at least 114 minutes (an estimate from that count, not a run).
 
 | bench | time |
 |---|---|
-| conversion | 98 to 104 minutes a corner in the run of 87a9120 (43.2 to 46.0 CPU seconds and 1,395 to 1,429 time points a counted cycle; the bench's time-out is 110 minutes), and 107 minutes or more in the run of db53a0a (49.3 CPU seconds and 1,302.6 points a cycle at ff_hot). With the level shifter change of d85a688, hand runs of the CI deck over 20 cycles, the three corners side by side on the same machine, took 1,293.7 to 1,309.2 points and 45.1 to 47.0 CPU seconds a counted cycle (doc/design_notes.md, Cost of the long runs). With the schematic front end on the earlier machine it took 52 to 57 minutes in CI (22.8 to 23.8 s a cycle), and the first circuit needed 2,816 points and 70.4 s a cycle. |
-| dem | about 7.5 s a run on the schematic; on the extracted front end with its starting guesses 120 runs took 108 s with eight at once (`signoff/front_end.toml` in the run of db53a0a) |
-| front end DRC, LVS, extraction | 14 to 16 s, 2 s and 1 to 2 s |
-| bias_loop, bias_startup | 2 s and 34 s |
-| ota_loops, integrator_tran | 25 s and 10 s |
-| comparator_tran, phase_gen_tran | 26 s and 10 s |
-| model | about 15 s a sample alone with its starting guesses (17.6 to 26 s without them) |
-| logic_flow | about 2.5 minutes |
+| conversion | 48.7 to 51.2 minutes a corner with the three side by side (21.8 to 22.9 CPU s and 1,121 to 1,168 time points a counted cycle; the time-out is 95 minutes). The circuit before took 1,310 points and 29 to 32 CPU s a counted cycle in 8-cycle runs beside the new decks, and 98 to 107 minutes a corner in the CI runs of 87a9120 and db53a0a on slower machines. |
+| dem | 120 runs of the extracted front end in about 105 s with eight at once (`signoff/front_end.toml`) |
+| front end DRC, LVS, extraction | 15 s, 1 s and 1 s |
+| bias_loop, bias_startup | seconds, and 2 to 8 minutes a corner beside the conversions (ss_cold the slowest; 400 s alone at ss_cold) |
+| model, model_nominal | about 17.5 CPU s a sample alone |
+| planted faults | 542 s for the six, almost all of it the two start-up faults, which rerun bias_startup at every corner (7 to 9 minutes each, ss_cold the slowest) |
+| logic_flow | about 3 to 5 minutes |
 | logic_bench | under 1 s |
 
 ## Ports
@@ -120,8 +120,8 @@ The conversion's times come from the CI runs named above, where the three corner
 | `rtl/` | the control logic |
 | `layout/` | the klayout.db script that draws the front end, and the script that renders its picture |
 | `benches/` | ngspice decks, and the logic's bench and co-simulation shell in `benches/logic/` |
-| `tobel/` | Python measurement code: the decoder, the readers of ngspice output, the DEM and conversion figures, the tolerance comparison, the refit of α, the model of errors and noise with its bench, and the datasheet's plots |
+| `tobel/` | Python measurement code: the decoder, the readers of ngspice output, the DEM and conversion figures with the conversion's command bench, the macro's MOS count, the tolerance comparison, the refit of α, the model of errors and noise with its bench, and the datasheet's plots |
 | `flow/` | the control logic's configuration and constraints for the stock OpenROAD flow, and the script that runs and times it |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the whole circuit, the front end, the level shifter), the copies of the locked limits and the pending list |
-| `doc/` | the datasheet, block descriptions, design notes, the review of the plan, and in `doc/plots/` the datasheet's curves (`make datasheet_plots`) and the layout's picture (`make layout_png`) |
+| `doc/` | the datasheet, block descriptions, design notes, the reviews of the plan and of the circuit, and in `doc/plots/` the datasheet's curves (`make datasheet_plots`) and the layout's picture (`make layout_png`) |

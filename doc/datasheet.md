@@ -40,27 +40,27 @@ The SoC weights the 800 bits of a conversion, first bit first, with w_n = 0.25·
 
 Each figure names where it comes from: the model of errors and noise (`tobel/model.py`, fed by block simulations of the same mismatch sample and corner), the schematic at transistor level, or the extracted layout of the front end. In every transistor-level run of the whole circuit the front end is its extracted netlist and the other blocks are schematics. Min and max are over the three corners and, where a row has samples, over 20 mismatch seeds (seeds 1 to 20) at each corner.
 
-| row | limit | min | typ (tt) | max | source | run |
-|---|---|---|---|---|---|---|
-| temperature error after trim at 37 °C, 0 to 60 °C | ±1.0 °C (stretch ±0.3 °C) | 0.076 °C | 0.077 to 0.118 °C | 0.118 °C (tt, seed 6) | model | CI, db53a0a |
-| temperature error before trim, 0 to 60 °C | none | 0.047 °C | 0.18 to 1.85 °C | 3.45 °C (ss_cold) | model | CI, db53a0a |
-| conversion noise, 1σ, 800 cycles (an estimate from .noise and kT/C) | stretch 20 mK | 14.3 mK | 15.2 to 15.4 mK | 16.4 mK (ff_hot) | model | CI, db53a0a |
-| 128-cycle ratio error against μ from the same run's DC VBE and ΔVBE | 1.5e-3 at tt, 2.5e-3 at every corner | 6.40e-5 | 6.40e-5 | 1.62e-4 (ff_hot) | schematic with extracted front end | CI, 87a9120 (ff_hot also db53a0a) |
-| model against transistors, 128-cycle ratio | 1e-3 | 0 | 0 | 0 | model and transistors | CI, 87a9120 (ff_hot also db53a0a) |
-| average VDDA current | 160 µA at tt | 65.3 µA (ss_cold) | 79.3 µA | 97.9 µA (ff_hot) | schematic with extracted front end | CI, 87a9120 (ff_hot also db53a0a) |
-| DEM-averaged ΔVBE against its mismatch-free value, 0 and 60 °C | 20 µV | 0.158 µV | 0.179 to 0.661 µV | 0.694 µV (ss_cold, 0 °C, seed 16) | extracted layout | CI, db53a0a |
-| ΔVBE error with the unit source fixed, σ over seeds (printed beside) | none | 120.8 µV | 123.2 µV (0 °C), 133.3 µV (60 °C) | 135.2 µV | extracted layout | CI, db53a0a |
-| bias loop phase margin | ≥ 55° | 78.1° (ff_hot) | 82.0° | 85.6° | schematic with extracted front end | CI, db53a0a |
-| bias start-up to 1 % of final current | ≤ 100 µs | 12.6 µs | 17.7 µs | 25.6 µs (ss_cold) | schematic with extracted front end | CI, db53a0a |
-| integrator 1 loop margins, differential and common mode | ≥ 55° | 100.2° | 100.7°, 109.3° | 111.4° | schematic | CI |
-| integrator 2 loop margins, differential and common mode | ≥ 55° | 82.5° (ff_hot) | 87.7°, 82.7° | 88.3° | schematic | CI |
-| control logic bench failures, outputs unknown after reset | 0 | 0 | 0 | 0 | RTL in Icarus | CI |
-| logic routing violations, stock flow | 0 | | 0 | | routed layout of the logic | CI |
-| logic worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | | setup 37,497.5 ns (slow), hold 0.226 ns (fast) | | routed layout of the logic | CI |
-| front end area | reported | | 5,591.5 µm² (209.4 × 26.7 µm) | | layout | CI |
-| control logic area | reported | | 2,313 µm² of cells in a 71.5 × 68.0 µm core | | routed layout of the logic | make logic_flow |
+| row | limit | min | typ (tt) | max | source |
+|---|---|---|---|---|---|
+| temperature error after trim at 37 °C, 0 to 60 °C | ±1.0 °C (stretch ±0.3 °C) | 0.075 °C | 0.077 to 0.117 °C | 0.119 °C (ss_cold, seed 6) | model |
+| temperature error after trim, nominal sample | ±1.0 °C | 0.080 °C | 0.080 °C | 0.081 °C (ss_cold) | model |
+| temperature error before trim, 0 to 60 °C | none | 0.062 °C | 0.19 to 1.82 °C | 3.48 °C (ss_cold) | model |
+| conversion noise, 1σ, 800 cycles (an estimate from .noise and kT/C) | stretch 20 mK | 17.8 mK | 19.1 to 19.4 mK | 20.95 mK (ff_hot, seed 3) | model |
+| 128-cycle ratio error against μ from the same run's DC VBE and ΔVBE | 1.5e-3 at tt, 2.5e-3 at every corner | 6.40e-5 | 6.40e-5 | 1.62e-4 (ff_hot) | schematic with extracted front end |
+| model against transistors, 128-cycle ratio | 1e-3 | 0 | 0 | 0 | model block runs and transistors of the same corner |
+| average VDDA current | 160 µA at tt | 64.6 µA (ss_cold) | 78.4 µA | 96.7 µA (ff_hot) | schematic with extracted front end |
+| DEM-averaged ΔVBE against its mismatch-free value, 0 and 60 °C | 20 µV | 0.158 µV | 0.179 to 0.661 µV | 0.694 µV (ss_cold, 0 °C, seed 16) | extracted layout |
+| ΔVBE error with the unit source fixed, σ over seeds (printed beside) | none | | 123.2 µV (0 °C), 133.3 µV (60 °C) | | extracted layout |
+| bias loop phase margin | ≥ 55° | 78.1° (ff_hot) | 82.0° | 85.6° | schematic with extracted front end |
+| bias start-up to 1 % of final current | ≤ 100 µs | 12.5 µs | 17.4 µs | 25.7 µs (ss_cold) | schematic with extracted front end |
+| integrator 1 loop margins, differential and common mode | ≥ 55° | 84.8°, 99.3° (ff_hot) | 86.5°, 99.6° | 87.8°, 100.5° | schematic |
+| integrator 2 loop margins, differential and common mode | ≥ 55° | 87.2°, 82.5° (ff_hot) | 87.7°, 82.7° | 88.4°, 82.9° | schematic |
+| control logic bench failures, outputs unknown after reset | 0 | 0 | 0 | 0 | RTL in Icarus |
+| logic routing violations, stock flow | 0 | | 0 | | routed layout of the logic |
+| logic worst setup and hold slack, slow and fast, 5 % derate | ≥ 0 ns | | setup 98.44 ns, hold 0.189 ns | | routed layout of the logic |
+| front end area | reported | | 5,591.5 µm² (209.4 × 26.7 µm) | | layout |
 
-The column run names the run of `.ci/run` on a clean clone that gave the figure: 87a9120, where all three configurations ended SIGNOFF PASS, or db53a0a, whose front-end dummies hold no transistor, where the front end and the level shifter ended SIGNOFF PASS and the whole circuit SIGNOFF FAIL because its tt and ss_cold conversions reached their 110-minute time-out. Rows marked CI alone gave the same figures in both runs. The logic's cell count and area come from `make logic_flow` on the work tree of 87a9120. The model's figures are the same as those of `signoff sim signoff/tobel_therm.toml model --corner C` on the work tree of db53a0a, and model_delta is 0 because the model's loop on each run's own VBE and ΔVBE gives the same 128 bits as the transistors.
+Every figure above comes from the run of `.ci/run` on a clean clone of commit 1644b37, where the front end and the level shifter ended SIGNOFF PASS and the whole circuit SIGNOFF OPEN, its one open row being the simulation-cost budget, which no user of the IP sees. The model's noise estimate is a stretch row and gates nothing.
 
 The ratio error of the whole circuit at 128 cycles is about ten times smaller than its limits, so the model's 800-cycle figures carry the accuracy. Before trim the reading is off by up to 3.5 °C, almost all of it the spread of VBE between npn13G2 instances (about 2.4 mV σ at 0 °C), which the trim takes out. After trim the error is 0.08 to 0.12 °C over every sample and corner, mostly the curvature of VBE left by the straight line at α = 10.
 

@@ -312,6 +312,13 @@ What went wrong on the way:
 - The stock flow first took the latch clock as a clock at 0 ns with 100 to 250 ns of source latency, paired the rising clk edge that releases the reset with the same cycle's latch edge, reported a -249.8 ns removal miss on 27 endpoints and stopped at clock-tree build with "Max buffer count reached" after 141 hold buffers. The latch clock now has its 100 ns offset in its waveform and 150 ns of late source latency: 0 violations, setup 98.44 ns and hold 0.189 ns.
 - The planted fault `logic_no_clear_between_conversions` no longer applied after the RTL change, because its context held the removed `assign int_rst`. It was made again against the new RTL and still fails `logic_failures`.
 
+The whole of `.ci/run` on a clean clone of 1644b37 (empty HOME, beside the shared documents) exited 0 in 3,756 s: SIGNOFF PASS for the front end and the level shifter, and SIGNOFF OPEN for the whole circuit, whose only failing row is the 650-point budget on the pending list, with all six planted faults caught. The three conversions ran side by side in 48.7 to 51.2 minutes (21.8 to 22.9 CPU s and 1,121 to 1,168 points a counted cycle, the same points as the 8-cycle runs within 2 %), and the run used 13,658 CPU seconds, so a two-core machine would need at least 114 minutes. The two start-up faults took most of the nine minutes of the fault phase, because each reruns `bias_startup` at every corner and ss_cold alone takes 6 to 7 minutes there (400 s alone, against 629 s for the bench before its held copy ramped up held).
+
+The run before it, on 8801b84, failed in two ways, both mended in 1644b37:
+
+- One of the 60 model samples (ss_cold, seed 9) stopped in the comparator circuit of `benches/model_blocks.sp` with "Transient op failed, timestep too small". BS, now held as charge, has no DC path while the StrongARM is in reset, and the operating point of that one sample found none. The circuit now starts BS at 0 with an `.ic`, and only the bit after the strobe is read, as before. The nine ss_cold samples up to seed 9 then ran.
+- Rewriting the conversion's rows had dropped the row `temperature_error_nominal` from `signoff/tobel_therm.toml`, so the unit-capacitor fault aimed at a row that no longer existed and the fault check failed. The row is back, and the fault is caught at every corner.
+
 ## Logic reset check
 
 The logic bench counted unknown outputs only while rst_n was high, from one falling edge after the release, so an output flop without a reset had been loaded before it was ever counted. The bench now also checks every output 3 ns after rst_n falls, at power-up with the clock held, in mid-conversion with the clock stopped and with the clock running, and after every clock edge and latch pulse during reset, against its reset value. The planted fault `logic_frame_without_reset` (frame without its reset) reads 3 unknown outputs and 2 failures, and the design 0 and 0.
