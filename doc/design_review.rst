@@ -212,8 +212,9 @@ crossed_corners``. Each case below was shown by such a reading or run.
      - medium
      - Each OTA's noise comes from ``.noise`` in both phase configurations with
        its loads, each OTA on its own bias source. OTA1's pair runs in weak
-       inversion and its sinks are degenerated, within its current: 17.9 to
-       20.9 mK. The 0.9 mK still missing at ff_hot stands in ``signoff/pending``.
+       inversion and its sinks are degenerated, within its current: 17.8 to
+       20.95 mK over the 60 samples of CI. The 0.95 mK still missing at ff_hot
+       stands in ``signoff/pending``.
      - The stretch row ``conversion_noise``, and ``model_nominal``'s noise terms.
    * - R18
      - ``bias_startup`` compared each copy with copy a's final current, so a
