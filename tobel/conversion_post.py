@@ -109,7 +109,7 @@ def usage(log):
     return found
 
 
-def cost(data, starts, ends, usage):
+def cost(data, starts, ends, resources):
     """Accepted time points, Newton iterations and CPU seconds a counted cycle.
 
     Iterations a cycle are the points a cycle times the whole run's iterations a point, and CPU
@@ -120,8 +120,8 @@ def cost(data, starts, ends, usage):
     points = np.count_nonzero((time > starts[0]) & (time <= ends[-1])) / ends.size
     return {
         "points_per_cycle": points,
-        "iterations_per_cycle": points * usage["iterations"] / usage["points"],
-        "cpu_s_per_cycle": usage["seconds"] * period / (time[-1] - time[0]),
+        "iterations_per_cycle": points * resources["iterations"] / resources["points"],
+        "cpu_s_per_cycle": resources["seconds"] * period / (time[-1] - time[0]),
     }
 
 
@@ -218,14 +218,12 @@ def run_figures(folder, vdd, vddd, short=False):
     data, resources = read_run(folder)
     if short:
         _, starts, ends = held_windows(data, vddd)
-        found = {"counted_cycles": ends.size} | cost(data, starts, ends, resources)
-        found |= burst_figures(data, vddd, starts, ends)
-        found["ota_excursion_v"] = excursion(data, starts[0], ends[-1])
+        found = {"counted_cycles": ends.size, "ota_excursion_v": excursion(data, starts[0], ends[-1])}
         print(f"note: a run of {ends.size} counted cycles gives no 128-cycle figures", file=sys.stderr)
     else:
         _, starts, ends = bits_and_windows(data, vddd, CYCLES)
-        found = figures(data, vdd, vddd) | cost(data, starts, ends, resources)
-        found |= burst_figures(data, vddd, starts, ends)
+        found = figures(data, vdd, vddd)
+    found |= cost(data, starts, ends, resources) | burst_figures(data, vddd, starts, ends)
     return found, data
 
 
