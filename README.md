@@ -23,7 +23,7 @@ Open, and listed in `signoff/pending`, which CI prints:
 
 ## Results
 
-The figures below come from the run of `.ci/run` on a clean clone of commit 1644b37 (`signoff run` on each configuration in `signoff/`), in which every bench that includes the front end simulated its extracted layout and every other block its schematic, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. Commits after 1644b37 change only documentation.
+The figures below come from the run of `.ci/run` on a clean clone of commit 1644b37 (`signoff run` on each configuration in `signoff/`), in which every bench that includes the front end simulated its extracted layout and every other block its schematic, at the corners tt (3.3 V, 1.2 V, 27 °C), ss_cold (3.0 V, 1.08 V, 0 °C, slow MOS, worst-case passives) and ff_hot (3.6 V, 1.32 V, 60 °C, fast MOS, best-case passives). The worst value over the corners is given. Commits after 1644b37 change documentation and tidy the conversion's figure code, which reads the same figures from that run's tt waveforms.
 
 | row | limit | worst | bench, where | status |
 |---|---|---|---|---|
